@@ -1,0 +1,43 @@
+* Column code at 150 nA as a real number, from the comparator's crossing time
+.include benches/lib/phases.sp
+.include benches/lib/pixel_drive.sp
+.include spice/column.sp
+
+Vdd vdd 0 {vdd}
+Vddpix vddpix 0 {vddpix}
+Xphases vdd 0 sample park az strobe psteer nsteer phases
+
+* master reference on its 0.2 pF line, with the parking cell
+Iref vdd iref 100n
+Cref iref 0 0.2p
+Xbuf_park park_b park vdd 0 sg13g2_buf_1
+Xpark vdd 0 iref park_n park_b park_busy si_cell
+
+* 150 nA on the test input, 127 deselected rows on the line
+Itest vdd testi 150n
+Ctest testi 0 0.1p
+Vtest_en test_src 0 {vdd}
+Rtest_en test_src test_en 1k
+Vrst_on rst_on 0 -1.0
+Rrst rst_on rst_line 1k
+Rsh rst_on sh_line 1k
+Vab_off ab_line 0 {vddpix}
+Xvrst vddpix 0 vrst vrst_gen
+Xrows vddpix 0 vrst rst_line sh_line ab_line col rows127
+* estimated wire load of the column line
+Cw_col col 0 0.3p
+
+Xcol vdd 0 col iref testi test_en sample az strobe psteer nsteer cmp int column
+
+* Both cells hold an earlier copy, as they do between refreshes, so the
+* sample starts a few mV from its final value rather than from a cold gate.
+.ic v(xcol.xsi.g)=0.64 v(xpark.g)=0.64
+
+.control
+tran 2n 18.5u 0 10n
+* the fixed current starts when PSTEER falls at 13.8 us
+meas tran t_fall when v(cmp)=0.6 fall=last
+let code_lsb = (t_fall - 13.8e-6) / 25e-9
+print code_lsb
+.endc
+.end

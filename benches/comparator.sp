@@ -1,0 +1,64 @@
+* comparator with toggle and C_INT: trip point, ramp delay and INT leakage
+
+.param tclk=25n tedge=200p
+.param taz=2.375u tfix=2.4u tfc=8.8u tstop=13.4u
+
+VDD vdd 0 {vdd}
+
+* control, each through a kit buffer as in the column
+Vaz az_src 0 pwl(0 {vdd} {taz} {vdd} {taz+tedge} 0)
+Vstb stb_src 0 pwl(0 0 {tfix} 0 {tfix+tedge} {vdd} {tfc} {vdd} {tfc+tedge} 0)
+Vpst pst_src 0 pwl(0 0 {tfix} 0 {tfix+tedge} {vdd} {tfc} {vdd} {tfc+tedge} 0)
+Vnst nst_src 0 pwl(0 0 {tfix} 0 {tfix+tedge} {vdd})
+Raz az_src az_in 1k
+Rstb stb_src stb_in 1k
+Rpst pst_src pst_in 1k
+Rnst nst_src nst_in 1k
+Xbaz az az_in vdd 0 sg13g2_buf_1
+Xbstb stb stb_in vdd 0 sg13g2_buf_1
+Xbpst pst pst_in vdd 0 sg13g2_buf_1
+Xbnst nst nst_in vdd 0 sg13g2_buf_1
+Xbbusy busy 0 vdd 0 sg13g2_buf_1
+
+* pixel current minus copy gives about 60 mV in the fixed time
+Ipix vdd p 160n
+Icopy n 0 100n
+Cp p 0 20f
+Cn n 0 20f
+
+Xtog vdd 0 p n int vtl pst nst busy cmp vtl toggle
+Xcmp vdd 0 int vtl az stb cmp y1 y1 y2 y2 comparator
+Xff q q_b 0 cmp vdd vdd 0 sg13g2_dfrbp_1
+
+* leakage copy: INT held 100 mV above its own VTL, both INT switches off, strobe high
+* Vleak is an ammeter only; its current is what INT would lose.
+Xbpst2 pst2 0 vdd 0 sg13g2_buf_1
+Xbnst2 nst2 0 vdd 0 sg13g2_buf_1
+Xbbusy2 busy2 0 vdd 0 sg13g2_buf_1
+Ipix2 vdd p2 160n
+Icopy2 n2 0 100n
+Cp2 p2 0 20f
+Cn2 n2 0 20f
+Eheld held 0 vtl2 0 1
+Vstep held_up held 0.1
+Vleak held_up int2 0
+Xtog2 vdd 0 p2 n2 int2 vtl2 pst2 nst2 busy2 cmp2 vtl2 toggle
+Xcmp2 vdd 0 int2 vtl2 az stb cmp2 y1_2 y1_2 y2_2 y2_2 comparator
+Xff2 q2 q2_b 0 cmp2 vdd vdd 0 sg13g2_dfrbp_1
+
+.tran 2n {tstop} 0 5n
+.save v(int) v(cmp) i(vleak)
+
+.control
+run
+meas tran vm_v find v(int) at=2.37u
+meas tran t_int when v(int)=vm_v fall=last
+meas tran t_cmp when v(cmp)=0.6 fall=last
+meas tran leak_a avg i(vleak) from=5u to=8.5u
+let v_m_mv = 1000*vm_v
+let delay_ns = 1e9*(t_cmp - t_int)
+let int_leak_pa = 1e12*leak_a
+print v_m_mv delay_ns int_leak_pa
+.endc
+
+.end

@@ -1,0 +1,59 @@
+* si_copy: SI cell copies IREF after a neighbour and delivers into its toggle
+
+* supplies
+Vdd vdd 0 {vdd}
+
+* master reference and its line
+Iref 0 iref 100n
+Cline iref 0 0.2p
+
+* sample sequence on the 25 ns grid: cell (its previous copy, solved at the
+* operating point), park, neighbour, cell, park
+Vs_park s_park_in 0 pwl(0 0 0.5u 0 0.5001u {vdd} 1.5u {vdd} 1.5001u 0 9.5u 0 9.5001u {vdd})
+Vs_neigh s_neigh_in 0 pwl(0 0 1.5u 0 1.5001u {vdd} 5.5u {vdd} 5.5001u 0)
+Vs_cell s_cell_in 0 pwl(0 {vdd} 0.5u {vdd} 0.5001u 0 5.5u 0 5.5001u {vdd} 9.5u {vdd} 9.5001u 0)
+
+* steering: P lifts INT from 6 us, N alone discharges it from 10 us
+Vpsteer psteer_in 0 pwl(0 0 6u 0 6.0001u {vdd} 10u {vdd} 10.0001u 0)
+Vnsteer nsteer_in 0 pwl(0 0 10u 0 10.0001u {vdd})
+Vidle idle_in 0 0
+
+* control buffers as in the column
+Xb_park s_park s_park_in vdd 0 sg13g2_buf_1
+Xb_neigh s_neigh s_neigh_in vdd 0 sg13g2_buf_1
+Xb_cell s_cell s_cell_in vdd 0 sg13g2_buf_1
+Xb_psteer psteer psteer_in vdd 0 sg13g2_buf_1
+Xb_nsteer nsteer nsteer_in vdd 0 sg13g2_buf_1
+Xb_idle idle idle_in vdd 0 sg13g2_buf_1
+
+* parking cell, N and BUSY open
+Xpark vdd 0 iref n_park s_park busy_park si_cell
+
+* neighbour column, replica gate joined to VTL as in the column
+Xneigh vdd 0 iref n_neigh s_neigh busy_neigh si_cell
+Xneigh_toggle vdd 0 p_neigh n_neigh int_neigh vtl_neigh idle idle busy_neigh cmp_neigh vtl_neigh toggle
+Rcmp_neigh vdd cmp_neigh 10k
+
+* cell under test; Vam is an ammeter only
+Xcell vdd 0 iref n_cell s_cell busy_cell si_cell
+Vam n_toggle n_cell 0
+Xcell_toggle vdd 0 p_cell n_toggle int vtl psteer nsteer busy_cell cmp vtl toggle
+Rcmp vdd cmp 10k
+Ipix vdd p_cell 300n
+
+* INT starts near V_M, where the comparator would leave it, and the held
+* gates of the idle cells start near their level to help the operating point
+.ic v(int)=0.45 v(int_neigh)=0.45 v(xneigh.g)=0.6 v(xpark.g)=0.6
+.nodeset v(iref)=0.7 v(xcell.g)=0.7 v(n_cell)=0.7
+
+.tran 2n 21.2u
+.control
+save i(vam) v(int)
+run
+meas tran t_start when v(int)=0.59 fall=1
+meas tran t_stop when v(int)=0.47 fall=1
+meas tran i_copy avg i(vam) from=$&t_start to=$&t_stop
+let copy_error_pct = 100*(i_copy - 100e-9)/100e-9
+print copy_error_pct
+.endc
+.end

@@ -1,0 +1,110 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first cut, with its cause and
+the fix. Figures are from the schematic, at the bench and corner named.
+
+Pixel
+-----
+
+Thin-oxide storage node drifts away
+   With sg13_lv devices on the storage node the held level rose 53.4 mV/ms at
+   fast_hot (38.5 mV/ms at typical), and a 147 nA pixel fell to 0 within the
+   2.5 ms readout (``pixel_hold``). The cause is sg13_lv gate leakage into the
+   storage node. Every device on the node is now sg13_hv, and RST and SH swing
+   from -1.0 V (on) to VDDPIX (off) so that a thick-oxide switch still
+   conducts at the storage level.
+
+Thick-oxide storage still droops at fast_hot
+   The first thick-oxide pixel drooped 2.0 mV/ms (5.8 nA over the frame),
+   from drain-junction leakage of the two switches on the storage node
+   (about 27 fA each). Sharing their drain diffusion and adding a 37 fF MIM
+   gave 0.82 mV/ms (3.17 nA). A 255 fF MIM, the largest that leaves room for
+   the photodiode in a 20 um pitch, gives 0.20 mV/ms and 0.73 nA at 148 nA.
+   That is still above one LSB, so the row stays open (see the pending list).
+
+Reset current low
+   A plain diode replica in the reset-level generator gave 185.6 nA instead
+   of 190 nA, because the replica sat at a much higher drain voltage than a
+   selected pixel. A wide level shifter now gives the replica the pixel's
+   drain voltage.
+
+Select drop and leakage at the edge
+   A 0.5/1 um thick-oxide select gave 49.2 mV at slow_cold and 0.224 nA of
+   127-row leakage at fast_hot. At 1.6/2 um they are 38.2 mV and 0.19 nA.
+
+Column cascode
+--------------
+
+Output resistance low at fast_hot
+   The first cascode gave 5.6 GOhm at fast_hot, because the pixel
+   transconductor sat at the edge of triode. A single thick-oxide triode drop
+   in the bias branch moves the wrong way with the corner, so each branch now
+   has a thick-oxide and a thin-oxide triode device in series, which holds
+   the drop near 0.2 V at every corner.
+
+SI cell
+-------
+
+Delay chain inverted
+   The local delay had an odd number of stages, so the sample switch opened
+   on the wrong edge. It now has an even number.
+
+Copy error at slow_cold
+   The copy error was -0.2 to -0.25 % at slow_cold, from three causes: the
+   cascode node sat close to M1's saturation voltage, the gate switch waited
+   for the whole 50 ns delay before closing, and the first copy started from
+   a forced gate voltage. M1 and its cascode were widened, a short tap closes
+   the gate switch about 9 ns after SAMPLE rises, and the bench starts from
+   its DC solution.
+
+Droop against settling
+   A larger C_G lowers the droop but slows the sample: 26x26 um gave
+   -0.048 % droop at fast_hot but 0.124 % settling error at slow_cold. At
+   22x22 um settling is 0.037 % and the droop -0.060 %, which misses its
+   limit. The cause is the switch well bias, 0.17 V above the held gate at
+   fast_hot, whose junction leakage pushes the gate up.
+
+Toggle and comparator
+---------------------
+
+Comparator delay on the slow ramp
+   The first comparator took 42 ns at typical on the 0.39 mV-per-clock ramp,
+   because the second inverter loaded the first stage. The second inverter
+   was shrunk to 0.15/0.3 um, the output gate's switching point raised and
+   the first inverter's current increased.
+
+Early firing at fast_hot
+   With an sg13_lv auto-zero switch on the second stage's input, that node
+   drifted 50 mV during the fixed time and the comparator fired early. The
+   switch is now thick oxide.
+
+INT leakage
+   The first inverter at 0.8/2 um lost 68 pA from INT at fast_hot, almost all
+   gate leakage. At 0.6/1.5 um, the same W/L, it is 46 pA.
+
+Loops closed inside blocks
+   The auto-zero loops and the VTL replica close on nodes inside their
+   blocks, so no bench could break them. Each loop now has a break-port pair
+   that the column joins.
+
+Column and benches
+------------------
+
+A cold SI cell cannot settle in one sample
+   A PWL bench whose operating point failed left the column cell's gate near
+   -0.1 V, and the converted code was meaningless. Charging C_G from 0 V with
+   the 100 nA reference takes about 6 us, more than one 4 us sample. Benches
+   without the logic now start each cell from a held copy (``.ic`` on its
+   gate), and the logic benches start from power-up, where the control
+   samples every cell twice.
+
+A node named ``v`` breaks every measure
+   In the first co-simulation deck every ``.meas`` failed with "out of
+   interval", because an output node was named ``v`` and ngspice then read
+   ``v(x)`` as that vector. No node may be named ``v``.
+
+Clock edges counted twice
+   An ``adc_bridge`` with separate low and high levels hands Icarus an
+   unknown between them, which counts as a clock edge. The pre-select then
+   ended 1.3 us early. The bridges now use a single threshold.
