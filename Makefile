@@ -18,15 +18,15 @@ rtl: $(BUILD)/rtl/cosim.vvp
 
 $(BUILD)/rtl/cosim.vvp: benches/cosim/cosim_top.sv $(RTL)
 	@mkdir -p $(dir $@)
-	iverilog $(IVERILOG_FLAGS) -o $@ $^
+	iverilog $(IVERILOG_FLAGS) -I tb -o $@ $(filter %.sv,$^)
 
-$(BUILD)/rtl/control_tb.vvp: tb/control_tb.sv $(RTL)
+$(BUILD)/rtl/control_tb.vvp: tb/control_tb.sv tb/control_ports.svh $(RTL)
 	@mkdir -p $(dir $@)
-	iverilog $(IVERILOG_FLAGS) -o $@ $^
+	iverilog $(IVERILOG_FLAGS) -I tb -o $@ $(filter %.sv,$^)
 
-$(BUILD)/rtl/refresh_tb.vvp: tb/refresh_tb.sv $(RTL)
+$(BUILD)/rtl/refresh_tb.vvp: tb/refresh_tb.sv tb/control_ports.svh $(RTL)
 	@mkdir -p $(dir $@)
-	iverilog $(IVERILOG_FLAGS) -o $@ $^
+	iverilog $(IVERILOG_FLAGS) -I tb -o $@ $(filter %.sv,$^)
 
 lint:
 	verilator --lint-only -Wall --top-module converter_control $(RTL)
@@ -44,6 +44,7 @@ run: rtl
 	signoff sim $(CONFIG) top --corner typical
 
 test: rtl
+	python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest
 	python3 -m pytest -q tests
 
 clean:

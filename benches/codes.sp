@@ -44,6 +44,12 @@ Cw_col col 0 0.3p
 * the column
 Xcol vdd 0 col iref testi test_en sample0 az strobe psteer nsteer cmp int column
 
+* This bench resolves codes of 0.39 % of full scale, so it runs at ngspice's
+* default relative tolerance. The configuration's 1e-4 serves the 0.1 % copy
+* benches and would more than double this run. Without a gmin of 1e-11 the
+* time step collapsed where the comparator falls in the fixed current.
+.option reltol=1e-3 gmin=1e-11
+
 .control
 tran 2n 112u 0 10n
 

@@ -1,6 +1,5 @@
 * Column power over one row period, with the column's own logic cells
 .include benches/lib/phases.sp
-.include benches/lib/pixel_drive.sp
 .include benches/lib/column_logic.sp
 .include spice/column.sp
 
@@ -18,18 +17,16 @@ Cref iref 0 0.2p
 Xbuf_park park_b park shared 0 sg13g2_buf_1
 Xpark shared 0 iref park_n park_b park_busy si_cell
 
-* 150 nA of pixel current from the pixel rail, 127 deselected rows
+* 150 nA of pixel current from the pixel rail. The 127 deselected rows are
+* left out: they add about 1 pA here (pixel bench) but, with the 40 MHz clock
+* that the logic cells need, they would set the run time. Their junctions
+* are in the line's capacitance.
 Itest vddpix testi 150n
 Ctest testi 0 0.1p
 Vtest_en test_src 0 {vdd}
 Rtest_en test_src test_en 1k
-Vrst_on rst_on 0 -1.0
-Rrst rst_on rst_line 1k
-Rsh rst_on sh_line 1k
-Vab_off ab_line 0 {vddpix}
-Xvrst shared 0 vrst vrst_gen
-Xrows vddpix 0 vrst rst_line sh_line ab_line col rows127
-Cw_col col 0 0.3p
+* estimated line load: 2.56 mm of Metal2 and 128 select drains
+Cw_col col 0 0.45p
 
 Xcol vdd 0 col iref testi test_en sample az strobe psteer nsteer cmp int column
 
@@ -56,6 +53,11 @@ Xlogic vdd 0 clk rst_n cmp preset discharging
 * Both cells hold an earlier copy, as they do between refreshes, so the
 * sample starts a few mV from its final value rather than from a cold gate.
 .ic v(xcol.xsi.g)=0.64 v(xpark.g)=0.64
+
+* This bench resolves codes of 0.39 % of full scale, so it runs at ngspice's
+* default relative tolerance. The configuration's 1e-4 serves the 0.1 % copy
+* benches and would more than double this run.
+.option reltol=1e-3
 
 .control
 tran 2n 20.5u 0 10n

@@ -8,7 +8,7 @@
 * then has its fixed time from 40.485 us and its code by 53.485 us; row 1
 * has its fixed time from 59.885 us and its code by 72.885 us.
 
-* supplies, one pixel rail per column so that its current can be measured
+* supplies
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vddpix0 vddpix0 0 pwl(0 0 1u {vddpix})
 Vddpix1 vddpix1 0 pwl(0 0 1u {vddpix})
@@ -47,29 +47,39 @@ Xp01 vddpix0 0 vrst rst_line sh_line ab_line sel1_b col0 pixel light=1300p
 Xrows0 vddpix0 0 vrst rst_line sh_line ab_line col0 rows126
 * estimated wire load of the column line: 2.56 mm of Metal2
 Cw_col0 col0 0 0.3p
-Xcol0 vdd 0 col0 iref testi0 0 sample0 az strobe psteer nsteer cmp0 int0 column
+* the converter's input current: Vline0 is an ammeter only
+Vline0 col0 line0 0
+Xcol0 vdd 0 line0 iref testi0 0 sample0 az strobe psteer nsteer cmp0 int0 column
 
 * column 1
 Xp10 vddpix1 0 vrst rst_line sh_line ab_line sel0_b col1 pixel light=1000p
 Xp11 vddpix1 0 vrst rst_line sh_line ab_line sel1_b col1 pixel light=700p
 Xrows1 vddpix1 0 vrst rst_line sh_line ab_line col1 rows126
 Cw_col1 col1 0 0.3p
-Xcol1 vdd 0 col1 iref testi1 0 sample1 az strobe psteer nsteer cmp1 int1 column
+Vline1 col1 line1 0
+Xcol1 vdd 0 line1 iref testi1 0 sample1 az strobe psteer nsteer cmp1 int1 column
 
 * test inputs idle: the lines float on their switches
 Ctesti0 testi0 0 0.1p
 Ctesti1 testi1 0 0.1p
+
+* This bench resolves codes of 0.39 % of full scale, so it runs at ngspice's
+* default relative tolerance. The configuration's 1e-4 serves the 0.1 % copy
+* benches and would more than double this run. Without a gmin of 1e-11 the
+* time step collapsed where the comparator falls in the fixed current.
+.option reltol=1e-3 gmin=1e-11
 
 .control
 tran 2n 73.2u 0 10n
 
 let half = 0.5
 
-* pixel currents: the rail current over each fixed time
-meas tran i00 avg i(vddpix0) from=40.5u to=46.85u
-meas tran i01 avg i(vddpix0) from=59.9u to=66.25u
-meas tran i10 avg i(vddpix1) from=40.5u to=46.85u
-meas tran i11 avg i(vddpix1) from=59.9u to=66.25u
+* pixel currents: the column line's current into the converter over each
+* fixed time, with the deselected rows' leakage and without the photocurrent
+meas tran i00 avg i(vline0) from=40.5u to=46.85u
+meas tran i01 avg i(vline0) from=59.9u to=66.25u
+meas tran i10 avg i(vline1) from=40.5u to=46.85u
+meas tran i11 avg i(vline1) from=59.9u to=66.25u
 
 * codes, read 200 ns after each row
 meas tran a0r0 find v(a0) at=53.685u
@@ -114,11 +124,10 @@ let code_col1_row0 = (b0r0 gt half) + 2*(b1r0 gt half) + 4*(b2r0 gt half) + 8*(b
 let code_col0_row1 = (a0r1 gt half) + 2*(a1r1 gt half) + 4*(a2r1 gt half) + 8*(a3r1 gt half) + 16*(a4r1 gt half) + 32*(a5r1 gt half) + 64*(a6r1 gt half) + 128*(a7r1 gt half)
 let code_col1_row1 = (b0r1 gt half) + 2*(b1r1 gt half) + 4*(b2r1 gt half) + 8*(b3r1 gt half) + 16*(b4r1 gt half) + 32*(b5r1 gt half) + 64*(b6r1 gt half) + 128*(b7r1 gt half)
 
-* The rail current leaves the source, so it reads negative.
-let ipix_col0_row0_na = -1e9 * i00
-let ipix_col1_row0_na = -1e9 * i10
-let ipix_col0_row1_na = -1e9 * i01
-let ipix_col1_row1_na = -1e9 * i11
+let ipix_col0_row0_na = 1e9 * i00
+let ipix_col1_row0_na = 1e9 * i10
+let ipix_col0_row1_na = 1e9 * i01
+let ipix_col1_row1_na = 1e9 * i11
 * ideal codes from the measured currents, clamped as the logic clamps them
 let ideal_col0_row0 = min(max(256 * (ipix_col0_row0_na / 100 - 1), 0), 255)
 let ideal_col1_row0 = min(max(256 * (ipix_col1_row0_na / 100 - 1), 0), 255)

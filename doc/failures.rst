@@ -108,3 +108,35 @@ Clock edges counted twice
    An ``adc_bridge`` with separate low and high levels hands Icarus an
    unknown between them, which counts as a clock edge. The pre-select then
    ended 1.3 us early. The bridges now use a single threshold.
+
+The whole-circuit bench read every pixel 5 LSB low
+   Its first version took the pixel current from each column's pixel rail.
+   That rail also carries every lit pixel's photocurrent (0.3 to 1.3 nA,
+   which after the shutter closes drains through the anti-blooming device to
+   VRST), and none of it reaches the column line. The bench now reads the
+   current on the column line at the converter's input, through a zero-volt
+   ammeter, and the worst error at typical fell from 5.6 to 0.55 LSB.
+
+Reset level not settled after power-up
+   The reset-level generator's ideal 190 nA sink pulled VRST to -0.48 V
+   before the rail was up, and with RST on it then had to pull every storage
+   node (255 fF each, pushed up by the rail ramp through its MIM) back down
+   with 190 nA. VRST stood at 0.31 V instead of 0.40 V when the shutter
+   opened, and a reset pixel gave 387 nA. The bench's generator now has fifty
+   replicas at 190 nA each, with its bias current following the rail, and
+   VRST settles within 2 us of the ramp.
+
+Transients stopped with "timestep too small"
+   The whole-circuit bench at fast_hot stopped 1 ns after a row change, on
+   the row-select buffer's output, and the code bench at slow_cold stopped on
+   the comparator output at 91.5 us. The logic's outputs now rise in 1 ns
+   rather than 100 ps, and the benches that resolve codes run at ngspice's
+   default relative tolerance of 1e-3 in place of the configuration's 1e-4.
+   The code bench at slow_cold then gave the same codes as at typical.
+   Trapezoidal integration failed at once (0.7 us).
+
+The power bench outran its time
+   With the 40 MHz clock that the column's logic cells need, the power bench
+   with 127 deselected rows did not finish within 25 minutes. The rows add
+   about 1 pA, so the power bench leaves them out and keeps their junctions
+   in the line's capacitance.

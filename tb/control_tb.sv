@@ -7,16 +7,8 @@ module control_tb;
   localparam real   I_REF   = 100e-9;
   localparam real   DELAY   = 12.0;      // comparator delay, ns
 
-  logic clk = 1'b0;
-  logic rst_n = 1'b0;
   logic [COLUMNS-1:0] cmp;
-  logic [COLUMNS-1:0] sample;
-  logic sample_park, az, strobe, psteer, nsteer, row_select, code_valid;
-  logic [6:0] row;
-  logic [COLUMNS-1:0][7:0] code;
-  logic [COLUMNS-1:0] overflow;
-
-  converter_control #(.COLUMNS(COLUMNS)) dut (.*);
+`include "control_ports.svh"
 
   always #(PERIOD / 2) clk = ~clk;
 

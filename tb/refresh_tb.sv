@@ -4,16 +4,8 @@ module refresh_tb;
   localparam int COLUMNS = 103;
   localparam int LIMIT   = 80000;        // 2 ms at 40 MHz
 
-  logic clk = 1'b0;
-  logic rst_n = 1'b0;
   logic [COLUMNS-1:0] cmp = '0;
-  logic [COLUMNS-1:0] sample;
-  logic sample_park, az, strobe, psteer, nsteer, row_select, code_valid;
-  logic [6:0] row;
-  logic [COLUMNS-1:0][7:0] code;
-  logic [COLUMNS-1:0] overflow;
-
-  converter_control #(.COLUMNS(COLUMNS)) dut (.*);
+`include "control_ports.svh"
 
   always #12.5 clk = ~clk;
 

@@ -107,12 +107,13 @@ Vint int 0 pwl(0 0.45 98.685u 0.45 104u 0.55 104.5u 0.45 112u 0.45)
 
 
 def top_stand_in(currents, codes):
-    """Rail currents in the two fixed times and the codes read after each row."""
+    """Line currents in the two fixed times and the codes read after each row."""
     lines = []
     for column in (0, 1):
         row0, row1 = currents[column]
-        name = f"vddpix{column}"
-        lines.append(f"Vddpix{column} {name} 0 1.2")
+        name = f"line{column}"
+        lines.append(f"Vline{column} col{column} {name} 0")
+        lines.append(f"Vbias{column} col{column} 0 1.0")
         lines.append(f"I{name} {name} 0 pwl(0 0 40u 0 40.001u {row0}n 53u {row0}n "
                      f"53.001u 0 59.5u 0 59.501u {row1}n 72u {row1}n 72.001u 0)")
     for column, name in enumerate(("a", "b")):
@@ -142,7 +143,7 @@ def test_top_clamps_the_ideal_code():
 
 def test_top_without_rail_currents_fails_the_row():
     stand_in = top_stand_in([(150.0, 120.0), (180.0, 110.0)], [(129, 205), (51, 26)])
-    stand_in = stand_in.replace("Vddpix0 vddpix0", "Vother vddpix0")
+    stand_in = stand_in.replace("Vline0 col0", "Vother col0")
     figures, _ = run("top.sp", stand_in)
     assert figures.get("error_lsb", 1e9) > 3
 

@@ -8,8 +8,10 @@
 + SAMPLE0 SAMPLE1 SAMPLE_PARK AZ STROBE PSTEER NSTEER SEL0_N SEL1_N VALID
 + CODE0_0 CODE0_1 CODE0_2 CODE0_3 CODE0_4 CODE0_5 CODE0_6 CODE0_7 OVF0
 + CODE1_0 CODE1_1 CODE1_2 CODE1_3 CODE1_4 CODE1_5 CODE1_6 CODE1_7 OVF1
-.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
+* The logic's outputs rise in 1 ns, as a flip-flop driving its wire to the
+* kit buffer does; 100 ps edges stalled the time step at fast_hot.
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cosim.vvp"]
 
 * vectors are listed most significant bit first
