@@ -113,5 +113,6 @@ configuration.
 
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan, a row per finding
-- `doc/failures.rst`: design failures met so far, with cause and fix
+The design review of the plan, a row per finding with the run that covers
+it, and the notes on design failures met so far, each with its cause and
+fix, are in `doc/`.
