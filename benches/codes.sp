@@ -20,19 +20,20 @@ Xcontrol vdd 0 clk rst_n cmp vdd
 + u0 u1 u2 u3 u4 u5 u6 u7 uovf control2
 
 * master reference on its 0.2 pF line, with the parking cell
-Iref vdd iref 100n
+* every source ramps with the rails, so the operating point at 0 s is trivial
+Iref vdd iref pwl(0 0 1u 100n)
 Cref iref 0 0.2p
 Xbuf_park park_b park vdd 0 sg13g2_buf_1
 Xpark vdd 0 iref park_n park_b park_busy si_cell
 
 * test current: steps for each row inside the sample that precedes it
-Itest vdd testi pwl(0 110n 54.485u 110n 54.486u 150n 73.885u 150n 73.886u 190n 93.285u 190n 93.286u 200n)
+Itest vdd testi pwl(0 0 1u 110n 54.485u 110n 54.486u 150n 73.885u 150n 73.886u 190n 93.285u 190n 93.286u 200n)
 Ctest testi 0 0.1p
 Vtest_en test_src 0 pwl(0 0 1u {vdd})
 Rtest_en test_src test_en 1k
 
 * column line: 127 deselected rows, all holding the reset level
-Vrst_on rst_on 0 -1.0
+Vrst_on rst_on 0 pwl(0 0 1u -1.0)
 Rrst rst_on rst_line 1k
 Rsh rst_on sh_line 1k
 Vab_off ab_line 0 pwl(0 0 1u {vddpix})

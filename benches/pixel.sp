@@ -9,6 +9,9 @@ pixel output, select drop and deselected-row leakage
 vdd vdd 0 {vdd}
 vpix vddpix 0 {vddpix}
 xvrst vddpix 0 vrst vrst_gen
+* extra sink that raises the reset level for the select-drop sweep; the
+* generator's fifty replicas share it, so 50 x 5 nA lifts a pixel by 5 nA
+iraise vrst 0 dc 0
 
 * global pixel lines from the row driver: reset to 2 us, expose to 12 us
 vrst rst_src 0 pwl(0 {von} 2u {von} 2.001u {vddpix})
@@ -58,11 +61,11 @@ let i_bright_na = i_bright * 1e9
 print i_reset_na desel_leak_na i_bright_na
 
 * select drop at 200 nA, interpolated between two raised reset levels
-alter @i.xvrst.iset[dc] = 195n
+alter @iraise[dc] = 250n
 op
 let drop_low = v(xpix.x) - v(col)
 let i_low = i(vsel)
-alter @i.xvrst.iset[dc] = 215n
+alter @iraise[dc] = 1.25u
 op
 let drop_high = v(xpix.x) - v(col)
 let i_high = i(vsel)

@@ -22,15 +22,16 @@ Xcontrol vdd 0 clk rst_n cmp0 cmp1
 + b0 b1 b2 b3 b4 b5 b6 b7 bovf control2
 
 * master reference on its 0.2 pF line, with the parking cell
-Iref vdd iref 100n
+* every source ramps with the rails, so the operating point at 0 s is trivial
+Iref vdd iref pwl(0 0 1u 100n)
 Cref iref 0 0.2p
 Xbuf_park park_b park vdd 0 sg13g2_buf_1
 Xpark vdd 0 iref park_n park_b park_busy si_cell
 
 * global shutter from the sensor's row driver: reset to 20 us, exposure to 32 us
-Vrst rst_src 0 pwl(0 -1.0 20u -1.0 20.2u {vddpix})
+Vrst rst_src 0 pwl(0 0 1u -1.0 20u -1.0 20.2u {vddpix})
 Rrst rst_src rst_line 1k
-Vsh sh_src 0 pwl(0 -1.0 32u -1.0 32.2u {vddpix})
+Vsh sh_src 0 pwl(0 0 1u -1.0 32u -1.0 32.2u {vddpix})
 Rsh sh_src sh_line 1k
 * anti-blooming drain clamps each photodiode once the shutter has closed
 Vab ab_src 0 pwl(0 0 1u {vddpix} 32.4u {vddpix} 32.6u -1.0)

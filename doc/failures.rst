@@ -140,3 +140,17 @@ The power bench outran its time
    with 127 deselected rows did not finish within 25 minutes. The rows add
    about 1 pA, so the power bench leaves them out and keeps their junctions
    in the line's capacitance.
+
+The whole circuit at slow_cold is too slow to simulate
+   With 256 pixels the whole-circuit run at slow_cold costs about 1.7 s of
+   CPU per time point from the supply ramp on, against 40 ms at typical and
+   10 ms with the deselected rows taken out, so it did not reach its first
+   row within 40 minutes. Holding every source at 0 V at 0 s made the first
+   operating point converge at once but did not change the cost per point,
+   and a 1e15 Ohm shunt on every node cut it only threefold. The row stays
+   open until the cause inside the pixel array is found.
+
+Reset-level sweep lost its handle
+   Replacing the reset-level generator's current source by one that follows
+   the rail broke the pixel bench, which raised the reset level by altering
+   that source. The bench now raises it with a sink of its own on VRST.
