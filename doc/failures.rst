@@ -145,7 +145,7 @@ The whole circuit at slow_cold is too slow to simulate
    With 256 pixels the whole-circuit run at slow_cold costs about 1.7 s of
    CPU per time point from the supply ramp on, against 40 ms at typical and
    10 ms with the deselected rows taken out, so it did not reach its first
-   row within 40 minutes. Holding every source at 0 V at 0 s made the first
+   row within 37 minutes of CPU. Holding every source at 0 V at 0 s made the first
    operating point converge at once but did not change the cost per point,
    and a 1e15 Ohm shunt on every node cut it only threefold. The row stays
    open until the cause inside the pixel array is found.
