@@ -4,9 +4,9 @@
 .include spice/column.sp
 
 * The column powers up as in use: the rails ramp over 1 us and the control
-* leaves reset at 2.1 us, pre-selects and samples each cell twice. Row k then
-* resets at 38.085 + 19.4 k us, has its fixed time from 40.485 + 19.4 k us,
-* its fixed current from 46.885 + 19.4 k us and its code by 53.485 + 19.4 k us.
+* leaves reset at 2.1 us, pre-selects and samples each cell three times. Row k
+* then resets at 46.085 + 19.4 k us, has its fixed time from 48.485 + 19.4 k us,
+* its fixed current from 54.885 + 19.4 k us and its code by 61.485 + 19.4 k us.
 
 * supplies
 Vdd vdd 0 pwl(0 0 1u {vdd})
@@ -27,7 +27,7 @@ Xbuf_park park_b park vdd 0 sg13g2_buf_1
 Xpark vdd 0 iref park_n park_b park_busy si_cell
 
 * test current: steps for each row inside the sample that precedes it
-Itest vdd testi pwl(0 0 1u 110n 54.485u 110n 54.486u 150n 73.885u 150n 73.886u 190n 93.285u 190n 93.286u 200n)
+Itest vdd testi pwl(0 0 1u 110n 62.485u 110n 62.486u 150n 81.885u 150n 81.886u 190n 101.285u 190n 101.286u 200n)
 Ctest testi 0 0.1p
 Vtest_en test_src 0 pwl(0 0 1u {vdd})
 Rtest_en test_src test_en 1k
@@ -47,22 +47,24 @@ Xcol vdd 0 col iref testi test_en sample0 az strobe psteer nsteer cmp int column
 
 * This bench resolves codes of 0.39 % of full scale, so it runs at ngspice's
 * default relative tolerance. The configuration's 1e-4 serves the 0.1 % copy
-* benches and would more than double this run. Without a gmin of 1e-11 the
-* time step collapsed where the comparator falls in the fixed current.
-.option reltol=1e-3 gmin=1e-11
+* benches and would more than double this run. With the default gmin the
+* time step collapsed where the comparator falls in the fixed current. A gmin
+* of 1e-11 moved a held SI copy by 0.0006 % over 2 ms (si_hold at typical);
+* 1e-10 has not been run there.
+.option reltol=1e-3 gmin=1e-10
 
 .control
-tran 2n 112u 0 10n
+tran 2n 120u 0 10n
 
 * codes, read 200 ns after each row; the bridges swing the full rail
 let half = 0.5
 * a code that a failed read leaves behind fails every row
 let code = 0 * vector(4) - 1000
 let t_read = vector(4)
-let t_read[0] = 53.685e-6
-let t_read[1] = 73.085e-6
-let t_read[2] = 92.485e-6
-let t_read[3] = 111.885e-6
+let t_read[0] = 61.685e-6
+let t_read[1] = 81.085e-6
+let t_read[2] = 100.485e-6
+let t_read[3] = 119.885e-6
 let bitv = vector(8)
 let k = 0
 while k < 4
@@ -78,11 +80,11 @@ while k < 4
   let code[k] = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half) + 16*(b4 gt half) + 32*(b5 gt half) + 64*(b6 gt half) + 128*(b7 gt half)
   let k = k + 1
 end
-meas tran flag_200 find v(ovf) at=111.885u
+meas tran flag_200 find v(ovf) at=119.885u
 
 * swing at 200 nA: INT from the start of the fixed time to its peak
-meas tran int_start find v(int) at=98.685u
-meas tran int_peak max v(int) from=98.685u to=106u
+meas tran int_start find v(int) at=106.685u
+meas tran int_peak max v(int) from=106.685u to=114u
 
 let code_110 = code[0]
 let code_150 = code[1]

@@ -5,8 +5,8 @@
 .include spice/column.sp
 
 * The supplies ramp over 1 us and the control leaves reset at 2.1 us. Row 0
-* then has its fixed time from 40.485 us and its code by 53.485 us; row 1
-* has its fixed time from 59.885 us and its code by 72.885 us.
+* then has its fixed time from 48.485 us and its code by 61.485 us; row 1
+* has its fixed time from 67.885 us and its code by 80.885 us.
 
 * supplies
 Vdd vdd 0 pwl(0 0 1u {vdd})
@@ -66,59 +66,61 @@ Ctesti1 testi1 0 0.1p
 
 * This bench resolves codes of 0.39 % of full scale, so it runs at ngspice's
 * default relative tolerance. The configuration's 1e-4 serves the 0.1 % copy
-* benches and would more than double this run. Without a gmin of 1e-11 the
-* time step collapsed where the comparator falls in the fixed current.
-.option reltol=1e-3 gmin=1e-11
+* benches and would more than double this run. With the default gmin the
+* time step collapsed where the comparator falls in the fixed current. A gmin
+* of 1e-11 moved a held SI copy by 0.0006 % over 2 ms (si_hold at typical);
+* 1e-10 has not been run there.
+.option reltol=1e-3 gmin=1e-10
 
 .control
-tran 2n 73.2u 0 10n
+tran 2n 81.2u 0 10n
 
 let half = 0.5
 
 * pixel currents: the column line's current into the converter over each
 * fixed time, with the deselected rows' leakage and without the photocurrent
-meas tran i00 avg i(vline0) from=40.5u to=46.85u
-meas tran i01 avg i(vline0) from=59.9u to=66.25u
-meas tran i10 avg i(vline1) from=40.5u to=46.85u
-meas tran i11 avg i(vline1) from=59.9u to=66.25u
+meas tran i00 avg i(vline0) from=48.5u to=54.85u
+meas tran i01 avg i(vline0) from=67.9u to=74.25u
+meas tran i10 avg i(vline1) from=48.5u to=54.85u
+meas tran i11 avg i(vline1) from=67.9u to=74.25u
 
 * codes, read 200 ns after each row
-meas tran a0r0 find v(a0) at=53.685u
-meas tran a1r0 find v(a1) at=53.685u
-meas tran a2r0 find v(a2) at=53.685u
-meas tran a3r0 find v(a3) at=53.685u
-meas tran a4r0 find v(a4) at=53.685u
-meas tran a5r0 find v(a5) at=53.685u
-meas tran a6r0 find v(a6) at=53.685u
-meas tran a7r0 find v(a7) at=53.685u
-meas tran b0r0 find v(b0) at=53.685u
-meas tran b1r0 find v(b1) at=53.685u
-meas tran b2r0 find v(b2) at=53.685u
-meas tran b3r0 find v(b3) at=53.685u
-meas tran b4r0 find v(b4) at=53.685u
-meas tran b5r0 find v(b5) at=53.685u
-meas tran b6r0 find v(b6) at=53.685u
-meas tran b7r0 find v(b7) at=53.685u
-meas tran a0r1 find v(a0) at=73.085u
-meas tran a1r1 find v(a1) at=73.085u
-meas tran a2r1 find v(a2) at=73.085u
-meas tran a3r1 find v(a3) at=73.085u
-meas tran a4r1 find v(a4) at=73.085u
-meas tran a5r1 find v(a5) at=73.085u
-meas tran a6r1 find v(a6) at=73.085u
-meas tran a7r1 find v(a7) at=73.085u
-meas tran b0r1 find v(b0) at=73.085u
-meas tran b1r1 find v(b1) at=73.085u
-meas tran b2r1 find v(b2) at=73.085u
-meas tran b3r1 find v(b3) at=73.085u
-meas tran b4r1 find v(b4) at=73.085u
-meas tran b5r1 find v(b5) at=73.085u
-meas tran b6r1 find v(b6) at=73.085u
-meas tran b7r1 find v(b7) at=73.085u
-meas tran flag00 find v(aovf) at=53.685u
-meas tran flag10 find v(bovf) at=53.685u
-meas tran flag01 find v(aovf) at=73.085u
-meas tran flag11 find v(bovf) at=73.085u
+meas tran a0r0 find v(a0) at=61.685u
+meas tran a1r0 find v(a1) at=61.685u
+meas tran a2r0 find v(a2) at=61.685u
+meas tran a3r0 find v(a3) at=61.685u
+meas tran a4r0 find v(a4) at=61.685u
+meas tran a5r0 find v(a5) at=61.685u
+meas tran a6r0 find v(a6) at=61.685u
+meas tran a7r0 find v(a7) at=61.685u
+meas tran b0r0 find v(b0) at=61.685u
+meas tran b1r0 find v(b1) at=61.685u
+meas tran b2r0 find v(b2) at=61.685u
+meas tran b3r0 find v(b3) at=61.685u
+meas tran b4r0 find v(b4) at=61.685u
+meas tran b5r0 find v(b5) at=61.685u
+meas tran b6r0 find v(b6) at=61.685u
+meas tran b7r0 find v(b7) at=61.685u
+meas tran a0r1 find v(a0) at=81.085u
+meas tran a1r1 find v(a1) at=81.085u
+meas tran a2r1 find v(a2) at=81.085u
+meas tran a3r1 find v(a3) at=81.085u
+meas tran a4r1 find v(a4) at=81.085u
+meas tran a5r1 find v(a5) at=81.085u
+meas tran a6r1 find v(a6) at=81.085u
+meas tran a7r1 find v(a7) at=81.085u
+meas tran b0r1 find v(b0) at=81.085u
+meas tran b1r1 find v(b1) at=81.085u
+meas tran b2r1 find v(b2) at=81.085u
+meas tran b3r1 find v(b3) at=81.085u
+meas tran b4r1 find v(b4) at=81.085u
+meas tran b5r1 find v(b5) at=81.085u
+meas tran b6r1 find v(b6) at=81.085u
+meas tran b7r1 find v(b7) at=81.085u
+meas tran flag00 find v(aovf) at=61.685u
+meas tran flag10 find v(bovf) at=61.685u
+meas tran flag01 find v(aovf) at=81.085u
+meas tran flag11 find v(bovf) at=81.085u
 
 let code_col0_row0 = (a0r0 gt half) + 2*(a1r0 gt half) + 4*(a2r0 gt half) + 8*(a3r0 gt half) + 16*(a4r0 gt half) + 32*(a5r0 gt half) + 64*(a6r0 gt half) + 128*(a7r0 gt half)
 let code_col1_row0 = (b0r0 gt half) + 2*(b1r0 gt half) + 4*(b2r0 gt half) + 8*(b3r0 gt half) + 16*(b4r0 gt half) + 32*(b5r0 gt half) + 64*(b6r0 gt half) + 128*(b7r0 gt half)

@@ -86,7 +86,7 @@ binding row fails), *breaks* (the function fails in a corner) or *margin*
      - breaks
      - Every device on the storage node is thick oxide, with RST and SH driven
        to -1.0 V when on, and a 255 fF MIM holds the node. The current change
-       over a 2.5 ms frame fell from 147 nA to 0.73 nA, still above one LSB.
+       over a 2.5 ms frame fell from 147 nA to 0.68 nA, still above one LSB.
      - ``pixel_hold`` (row ``pixel_retention``, open)
    * - 12
      - A pixel below 100 nA after a mid-range row reads as that row's code

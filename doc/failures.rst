@@ -20,8 +20,9 @@ Thick-oxide storage still droops at fast_hot
    from drain-junction leakage of the two switches on the storage node
    (about 27 fA each). Sharing their drain diffusion and adding a 37 fF MIM
    gave 0.82 mV/ms (3.17 nA). A 255 fF MIM, the largest that leaves room for
-   the photodiode in a 20 um pitch, gives 0.20 mV/ms and 0.73 nA at 148 nA.
-   That is still above one LSB, so the row stays open (see the pending list).
+   the photodiode in a 20 um pitch, gives 0.20 mV/ms and 0.73 nA at 148 nA
+   (0.68 nA once the reset-level generator was strengthened). That is still
+   above one LSB, so the row stays open (see the pending list).
 
 Reset current low
    A plain diode replica in the reset-level generator gave 185.6 nA instead
@@ -97,7 +98,7 @@ A cold SI cell cannot settle in one sample
    the 100 nA reference takes about 6 us, more than one 4 us sample. Benches
    without the logic now start each cell from a held copy (``.ic`` on its
    gate), and the logic benches start from power-up, where the control
-   samples every cell twice.
+   samples every cell twice, and later three times.
 
 A node named ``v`` breaks every measure
    In the first co-simulation deck every ``.meas`` failed with "out of
@@ -141,16 +142,32 @@ The power bench outran its time
    about 1 pA, so the power bench leaves them out and keeps their junctions
    in the line's capacitance.
 
-The whole circuit at slow_cold is too slow to simulate
-   With 256 pixels the whole-circuit run at slow_cold costs about 1.7 s of
+The whole circuit at slow_cold does not simulate
+   With 256 pixels the whole-circuit run at slow_cold cost about 1.7 s of
    CPU per time point from the supply ramp on, against 40 ms at typical and
-   10 ms with the deselected rows taken out, so it did not reach its first
-   row within 37 minutes of CPU. Holding every source at 0 V at 0 s made the first
-   operating point converge at once but did not change the cost per point,
-   and a 1e15 Ohm shunt on every node cut it only threefold. The row stays
-   open until the cause inside the pixel array is found.
+   10 ms with the deselected rows taken out, and did not reach its first row
+   within 37 minutes of CPU. Holding every source at 0 V at 0 s makes the
+   first operating point converge at once, but the run then stops at 0.69 us
+   with "timestep too small". A 1e15 Ohm shunt on every node cut the cost per
+   point only threefold. The row stays open until the cause inside the pixel
+   array is found.
 
 Reset-level sweep lost its handle
    Replacing the reset-level generator's current source by one that follows
    the rail broke the pixel bench, which raised the reset level by altering
    that source. The bench now raises it with a sink of its own on VRST.
+
+Two power-up samples leave a cold cell 2 % low
+   Once the benches' reference ramped with the rail, instead of pumping
+   charge into every gate before power-up, the whole-circuit bench read three
+   of its four conversions 5 LSB high. Only the conversion that used a copy
+   refreshed between rows was right. From a cold gate the first 4 us sample
+   only slews C_G (0.6 pC at 100 nA takes 6 us), and the second ends about
+   2 % short. The control now samples every cell three times at power-up;
+   the third sample starts within about 2 % and settles to about 0.01 %.
+
+An unknown that was not there
+   With 103 columns, Icarus's ``$isunknown`` on the 104-bit concatenation of
+   the SAMPLE outputs reported an unknown on every clock although no bit was
+   X or Z. The refresh bench now tests the XOR reduction of those bits, which
+   is X exactly when one of them is.

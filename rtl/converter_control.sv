@@ -1,6 +1,7 @@
 // Conversion control for the columns on one IREF line. After reset it
 // selects the first row with P on VTL for 20 us, so that the column lines
-// charge, and then samples every SI cell twice. Each row then runs reset,
+// charge, and then samples every SI cell three times, since the first sample
+// from a cold gate only slews C_G. Each row then runs reset,
 // fixed time and fixed current, followed by one 4 us sample of the next SI
 // cell in turn, so every cell is refreshed within COLUMNS row periods of
 // 19.4 us. The parking cell samples whenever no column cell does, and a
@@ -9,6 +10,7 @@ module converter_control #(
   parameter int COLUMNS       = 2,
   parameter int ROWS          = 128,
   parameter int PRESELECT     = 800,   // 20 us
+  parameter int POWERUP_ROUNDS = 3,
   parameter int SAMPLE_CLOCKS = 160,   // 4 us
   parameter int RESET_CLOCKS  = 96,
   parameter int FIXED_TIME    = 256,
@@ -45,7 +47,7 @@ module converter_control #(
   phase_t                 phase;
   logic [9:0]             tick;
   logic [COLUMN_BITS-1:0] turn;
-  logic                   second_round;
+  logic [1:0]             round;
   logic signed [9:0]      count;
 
   logic phase_done;
@@ -60,8 +62,9 @@ module converter_control #(
       default:       phase_done = 1'b1;
     endcase
 
-  logic last_turn;
-  assign last_turn = (turn == COLUMN_BITS'(COLUMNS - 1));
+  logic last_turn, last_round;
+  assign last_turn  = (turn == COLUMN_BITS'(COLUMNS - 1));
+  assign last_round = (round == 2'(POWERUP_ROUNDS - 1));
 
   // phase sequencer
   always_ff @(posedge clk or negedge rst_n)
@@ -69,7 +72,7 @@ module converter_control #(
       phase        <= PRESELECTING;
       tick         <= '0;
       turn         <= '0;
-      second_round <= 1'b0;
+      round        <= '0;
       row          <= '0;
     end else if (!phase_done) begin
       tick <= tick + 10'd1;
@@ -80,9 +83,9 @@ module converter_control #(
           phase <= FIRST_SAMPLES;
         FIRST_SAMPLES:
           if (last_turn) begin
-            turn         <= '0;
-            second_round <= 1'b1;
-            if (second_round) phase <= RESETTING;
+            turn  <= '0;
+            round <= round + 1'b1;
+            if (last_round) phase <= RESETTING;
           end else begin
             turn <= turn + 1'b1;
           end
@@ -114,7 +117,7 @@ module converter_control #(
     if (phase_done) begin
       if (phase == PRESELECTING)
         next_sample[0] = 1'b1;
-      else if (phase == FIRST_SAMPLES && !(last_turn && second_round))
+      else if (phase == FIRST_SAMPLES && !(last_turn && last_round))
         next_sample[last_turn ? 0 : turn + 1] = 1'b1;
       else if (phase == DISCHARGING)
         next_sample[turn] = 1'b1;
@@ -132,7 +135,7 @@ module converter_control #(
     if (phase_done)
       case (phase)
         PRESELECTING:  next_phase = FIRST_SAMPLES;
-        FIRST_SAMPLES: if (last_turn && second_round) next_phase = RESETTING;
+        FIRST_SAMPLES: if (last_turn && last_round) next_phase = RESETTING;
         RESETTING:     next_phase = INTEGRATING;
         INTEGRATING:   next_phase = DISCHARGING;
         DISCHARGING:   next_phase = RESAMPLING;

@@ -90,7 +90,7 @@ module control_tb;
     end
   endtask
 
-  // power-up: 20 us of pre-select, then two samples of each cell
+  // power-up: 20 us of pre-select, then three samples of each cell
   int samples_seen [COLUMNS];
   int preselect_clocks = 0;
   always @(posedge clk)
@@ -110,7 +110,7 @@ module control_tb;
       $display("FAIL pre-select lasted %0d clocks", preselect_clocks);
     end
     for (int c = 0; c < COLUMNS; c++)
-      if (samples_seen[c] != 2) begin
+      if (samples_seen[c] != 3) begin
         failures++;
         $display("FAIL column %0d sampled %0d times at power-up", c, samples_seen[c]);
       end

@@ -19,7 +19,7 @@ module refresh_tb;
   always @(posedge clk)
     if (rst_n) begin
       clocks++;
-      if ($isunknown({sample, sample_park})) unknown_outputs++;
+      if ((^{sample, sample_park}) === 1'bx) unknown_outputs++;
       // a sample starts on the clock after a hand-over
       if (sample != previous_sample)
         for (int c = 0; c < COLUMNS; c++)

@@ -91,10 +91,10 @@ def bits_pwl(name, codes, times, level=1.2):
 
 def test_codes_reads_each_code_and_its_error():
     codes = [25, 131, 226, 255]
-    times = [53.5, 72.9, 92.3, 111.7]
+    times = [61.5, 80.9, 100.3, 119.7]
     stand_in = bits_pwl("c", codes, times) + """
-Vovf ovf 0 pwl(0 0 111.7u 0 111.701u 1.2)
-Vint int 0 pwl(0 0.45 98.685u 0.45 104u 0.55 104.5u 0.45 112u 0.45)
+Vovf ovf 0 pwl(0 0 119.7u 0 119.701u 1.2)
+Vint int 0 pwl(0 0.45 106.685u 0.45 112u 0.55 112.5u 0.45 120u 0.45)
 """
     figures, _ = run("codes.sp", stand_in)
     assert figures["code_110"] == 25
@@ -114,10 +114,10 @@ def top_stand_in(currents, codes):
         name = f"line{column}"
         lines.append(f"Vline{column} col{column} {name} 0")
         lines.append(f"Vbias{column} col{column} 0 1.0")
-        lines.append(f"I{name} {name} 0 pwl(0 0 40u 0 40.001u {row0}n 53u {row0}n "
-                     f"53.001u 0 59.5u 0 59.501u {row1}n 72u {row1}n 72.001u 0)")
+        lines.append(f"I{name} {name} 0 pwl(0 0 48u 0 48.001u {row0}n 61u {row0}n "
+                     f"61.001u 0 67.5u 0 67.501u {row1}n 80u {row1}n 80.001u 0)")
     for column, name in enumerate(("a", "b")):
-        lines.append(bits_pwl(name, [codes[0][column], codes[1][column]], [53.5, 72.9]))
+        lines.append(bits_pwl(name, [codes[0][column], codes[1][column]], [61.5, 80.9]))
     lines.append("Vaovf aovf 0 0\nVbovf bovf 0 0")
     return "\n".join(lines)
 

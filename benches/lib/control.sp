@@ -15,7 +15,14 @@
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cosim.vvp"]
 
 * vectors are listed most significant bit first
-Ain [CMP1 CMP0 RST_N] [d_cmp1 d_cmp0 d_rst_n] to_logic
+* estimated wire from each comparator to the logic's synchroniser input; it
+* also keeps the bridge's threshold crossing slower than the comparator's own
+* edge, where the time step had collapsed
+Rwire_cmp0 CMP0 cmp0_wire 10k
+Cwire_cmp0 cmp0_wire VSS 20f
+Rwire_cmp1 CMP1 cmp1_wire 10k
+Cwire_cmp1 cmp1_wire VSS 20f
+Ain [cmp1_wire cmp0_wire RST_N] [d_cmp1 d_cmp0 d_rst_n] to_logic
 Alogic [d_cmp1 d_cmp0 d_rst_n CLK]
 + [d_valid d_ovf1 d_c1_7 d_c1_6 d_c1_5 d_c1_4 d_c1_3 d_c1_2 d_c1_1 d_c1_0
 +  d_ovf0 d_c0_7 d_c0_6 d_c0_5 d_c0_4 d_c0_3 d_c0_2 d_c0_1 d_c0_0

@@ -78,7 +78,8 @@ The circuit follows the column architecture of "A Locally-Adaptive Imager"
 | Fixed current | 264 | NSTEER until CMP falls |
 
 At power-up the control selects the first row with P on VTL for 20 us, then
-samples every SI cell twice. The parking cell samples whenever no column cell
+samples every SI cell three times: the first sample from a cold gate only
+slews C_G. The parking cell samples whenever no column cell
 does, and SAMPLE moves from one cell to the next on a single clock edge.
 
 ## Results
