@@ -130,11 +130,13 @@ Reset level not settled after power-up
 Transients stopped with "timestep too small"
    The whole-circuit bench at fast_hot stopped 1 ns after a row change, on
    the row-select buffer's output, and the code bench at slow_cold stopped on
-   the comparator output at 91.5 us. The logic's outputs now rise in 1 ns
-   rather than 100 ps, and the benches that resolve codes run at ngspice's
-   default relative tolerance of 1e-3 in place of the configuration's 1e-4.
-   The code bench at slow_cold then gave the same codes as at typical.
-   Trapezoidal integration failed at once (0.7 us).
+   the comparator output at 91.5 us; later the code bench stopped at the
+   comparator's fall at typical as well. The logic's outputs now rise in
+   1 ns rather than 100 ps, each comparator reaches the logic through an
+   estimated wire of 10 kOhm and 20 fF, and the benches that resolve codes
+   run at ngspice's default relative tolerance of 1e-3 with a gmin of 1e-10.
+   Either the wire or the gmin alone carried the failing run through with
+   the same codes. Trapezoidal integration failed at once (0.7 us).
 
 The power bench outran its time
    With the 40 MHz clock that the column's logic cells need, the power bench
@@ -149,8 +151,9 @@ The whole circuit at slow_cold does not simulate
    within 37 minutes of CPU. Holding every source at 0 V at 0 s makes the
    first operating point converge at once, but the run then stops at 0.69 us
    with "timestep too small". A 1e15 Ohm shunt on every node cut the cost per
-   point only threefold. The row stays open until the cause inside the pixel
-   array is found.
+   point only threefold. With the final settings of the code benches it ran
+   on, but did not reach its first row within the bench's 30 minutes in CI.
+   The row stays open until the cause inside the pixel array is found.
 
 Reset-level sweep lost its handle
    Replacing the reset-level generator's current source by one that follows

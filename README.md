@@ -84,7 +84,60 @@ does, and SAMPLE moves from one cell to the next on a single clock edge.
 
 ## Results
 
-RESULTS_TABLE
+The table below is the one that `signoff run signoff/dualslope.toml` wrote in
+the CI run (`.ci/run`) on a clean clone of commit 512ea5f, which took 39
+minutes on 8 cores. Every figure comes from the schematic, because no block
+is drawn yet. *Where* names the corner of the worst value, and the mismatch
+rows are the sigma of 30 fixed-seed samples at typical. Rows that are not
+measured or missed stand in `signoff/pending` with their reasons: the model,
+agreement and flow rows have no bench yet, the whole circuit at slow_cold did
+not finish within its 30 minutes, and SI droop and pixel retention missed
+after three attempts each.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Code error at 110 nA | at least -3, at most 3 | -1.6 | LSB | fast_hot | -1.6 | -0.6 | met on the schematic |
+| Code error at 150 nA | at least -3, at most 3 | 0 | LSB | typical | 0 | 0 | met on the schematic |
+| Code error at 190 nA | at least -3, at most 3 | -0.4 | LSB | typical | -0.4 | -0.4 | met on the schematic |
+| Integrating swing at 200 nA | at most 120 | 109.49 | mV | fast_hot | 89.836 | 109.49 | met on the schematic |
+| Sigma of copied-reference error | at most 0.15 | 0.0081745 | % | typical, sigma of 30 samples | 0.0081745 | 0.0081745 | met on the schematic |
+| Column-to-column code sigma at 150 nA | at most 0.6 | 0.099298 | LSB | typical, sigma of 30 samples | 0.099298 | 0.099298 | met on the schematic |
+| Column-to-column code sigma at 150 nA (stretch) | at most 0.4 | 0.099298 | LSB | typical, sigma of 30 samples | 0.099298 | 0.099298 | met on the schematic (stretch) |
+| SI cell settling error at the end of the 4 us sample phase | at most 0.1 | 0.037051 | % | slow_cold | 0.037051 | 0.037051 | met on the schematic |
+| INL over the full ramp (model) | at most 1 |  | LSB |  |  |  | not measured |
+| Code steps that fall as the pixel current rises, over the full ramp (model) | at most 0 |  |  |  |  |  | not measured |
+| Column power | at most 25 | 13.759 | uW | typical | 13.759 | 13.759 | met on the schematic |
+| Model against transistor codes | at most 1 |  | LSB |  |  |  | not measured |
+| Input-referred column noise, estimated from .noise | at most 0.7 | 0.052627 | LSB | fast_hot | 0.047076 | 0.052627 | met on the schematic (stretch) |
+| Whole circuit, worst code error against the measured pixel current | at most 3 | 0.34406 | LSB | typical | 0.34406 | 0.34406 | met on the schematic |
+| Whole circuit, worst code error against the measured pixel current | at most 3 |  | LSB |  |  |  | not measured |
+| Smallest phase margin of the feedback loops | at least 60 | 89.706 | deg | fast_hot | 89.706 | 91.007 | met on the schematic |
+| Bias start-up after the supply ramp | at most 20 | 1.11 | us | slow_cold | 1.07 | 1.11 | met on the schematic |
+| Self-checking bench failures | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Unknown outputs after reset | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Routing and DRC violations of the control | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the control | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the control | at least 0 |  | ns |  |  |  | not measured |
+| SI copy error after a hand-over, delivered into the toggle | at least -0.2, at most 0.2 | -0.12749 | % | slow_cold | -0.12749 | -0.10642 | met on the schematic |
+| SI copy droop over a 2 ms hold | at least -0.05, at most 0.05 | -0.060425 | % | fast_hot | -0.060425 | -0.060425 | missed on the schematic |
+| Pixel current change over a 2.5 ms frame readout, within one LSB | at least -0.39, at most 0.39 | 0.6793 | nA | fast_hot | 0.6793 | 0.6793 | missed on the schematic |
+| Row select drop at 200 nA | at most 50 | 38.185 | mV | slow_cold | 17.468 | 38.185 | met on the schematic |
+| Leakage of 127 deselected rows into the column line | at most 0.3 | 0.19121 | nA | fast_hot | 4.9034e-05 | 0.19121 | met on the schematic |
+| Output resistance of the column double cascode | at least 10 | 54.753 | GOhm | fast_hot | 54.753 | 365.67 | met on the schematic |
+| Pixel current change over the 120 mV swing of P | at most 0.05 | 0.0010957 | % | fast_hot | 0.00016517 | 0.0010957 | met on the schematic |
+| Comparator trip point V_M, for the headroom of P and N | at least 420, at most 550 | 452.5 | mV | slow_cold | 452.5 | 458.1 | met on the schematic |
+| Comparator delay on the 0.39 mV-per-clock ramp | at least -25, at most 25 | 21.11 | ns | slow_cold | -0.13 | 21.11 | met on the schematic |
+| Current that INT loses with the first stage held low, a quarter of an LSB | at most 100 | 46.366 | pA | fast_hot | 1.3955 | 46.366 | met on the schematic |
+
+The whole-circuit bench of that run (`top`, typical, schematic) converted
+these pixel currents, measured on each column line over its fixed time:
+
+| Column | Row | Pixel current (nA) | Code | Error (LSB) |
+|---|---|---|---|---|
+| 0 | 0 | 152.0 | 133 | -0.21 |
+| 0 | 1 | 102.8 | 7 | -0.16 |
+| 1 | 0 | 112.4 | 32 | +0.34 |
+| 1 | 1 | 134.7 | 89 | +0.26 |
 
 ## Running it
 
