@@ -2,7 +2,7 @@
 .subckt pixel VDDPIX VSS VRST RST SH AB SEL COL light=0
 
 * photodiode, 8 um x 8 um p+ in the pixel n-well
-xpd pd VDDPIX dpantenna w=8u l=8u
+xpd pd VDDPIX dpantenna w=8u l=8u                                                   $ 16 % fill, beside the storage MIM
 * The bench sets the photocurrent through the light parameter.
 iph VDDPIX pd {light}
 
