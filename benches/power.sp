@@ -54,9 +54,9 @@ Xlogic vdd 0 clk rst_n cmp preset discharging
 * sample starts a few mV from its final value rather than from a cold gate.
 .ic v(xcol.xsi.g)=0.64 v(xpark.g)=0.64
 
-* This bench resolves codes of 0.39 % of full scale, so it runs at ngspice's
-* default relative tolerance. The configuration's 1e-4 serves the 0.1 % copy
-* benches and would more than double this run.
+* This bench averages supply current to well under 1 %, so it runs at
+* ngspice's default relative tolerance. The configuration's 1e-4 serves the
+* 0.1 % copy benches and would more than double this run.
 .option reltol=1e-3
 
 .control

@@ -29,9 +29,9 @@ Cw_col col 0 0.3p
 
 Xcol vdd 0 col iref testi test_en sample az low low low cmp int column
 
-* This bench resolves codes of 0.39 % of full scale, so it runs at ngspice's
-* default relative tolerance. The configuration's 1e-4 serves the 0.1 % copy
-* benches and would more than double this run.
+* This bench judges settling to 1 %, so it runs at ngspice's default
+* relative tolerance. The configuration's 1e-4 serves the 0.1 % copy benches
+* and would more than double this run.
 .option reltol=1e-3
 
 .control
