@@ -35,6 +35,9 @@ module converter_control #(
   // Every cell must be refreshed within 2 ms (80,000 clocks at 40 MHz).
   localparam int ROW_PERIOD = SAMPLE_CLOCKS + RESET_CLOCKS + FIXED_TIME + FIXED_CURRENT;
   initial
+    if (POWERUP_ROUNDS < 1 || POWERUP_ROUNDS > 4)
+      $fatal(1, "converter_control: %0d power-up rounds do not fit the 2-bit round counter", POWERUP_ROUNDS);
+  initial
     if (COLUMNS * ROW_PERIOD > 80000)
       $fatal(1, "converter_control: %0d columns on one IREF line exceed the 2 ms refresh", COLUMNS);
 
