@@ -1,5 +1,14 @@
-* The column's own logic as kit cells: the gated synchroniser and the code
-* register of column_code.sv, mapped by hand. The shared counter is outside.
+* The column's own logic as kit cells, for the power bench: the gated
+* synchroniser, the loaded flag and the code register of column_code.sv with
+* their two clock gates, mapped by hand. The shared counter is outside.
+* The clamp and the load on the last clock of the fixed current are left out,
+* so the code flops take COUNT as it stands and the flag flop takes stage2,
+* and the codes are not those of column_code.sv. Leaving them out overstates
+* the switching. The last-clock load fires only in a row whose comparator
+* never falls, and with the clamp the code flops' inputs sit at 255 until the
+* fall rather than follow every count. These cells alone, at typical with the
+* counter bits toggling for 20 us, drew 3.11 uW as mapped here and 2.45 uW
+* with the clamp (sg13g2_a21o_1 before each code flop) and the last-clock load.
 .subckt column_logic VDD VSS CLK RST_N CMP PRESET DISCHARGING
 + COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 COUNT6 COUNT7
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 OVERFLOW
