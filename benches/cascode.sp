@@ -17,8 +17,8 @@ vab ab_src 0 {vddpix}
 rab ab_src ab 2k
 vseli seli 0 0
 xselbuf sel seli vdd 0 sg13g2_buf_1
-xpix vddpix 0 vrst rst sh ab sel col pixel
-xrows vddpix 0 vrst rst sh ab col rows127
+xpix vddpix 0 vrst rst sh ab sel col pd pixel
+xrows vddpix 0 vrst rst sh ab col dark_rows
 ccol col 0 0.4p
 
 * test switch off, its line at VDD through an ammeter (vtesti)

@@ -11,7 +11,7 @@ Xphases vdd 0 sample park az strobe psteer nsteer phases
 Iref vdd iref 100n
 Cref iref 0 0.2p
 Xbuf_park park_b park vdd 0 sg13g2_buf_1
-Xpark vdd 0 iref park_n park_b park_busy si_cell
+Xpark vdd 0 iref park_n park_b park_busy park_n si_cell
 
 * 150 nA on the test input, 127 deselected rows on the line
 Itest vdd testi 150n
@@ -23,7 +23,7 @@ Rrst rst_on rst_line 1k
 Rsh rst_on sh_line 1k
 Vab_off ab_line 0 {vddpix}
 Xvrst vddpix 0 vrst vrst_gen
-Xrows vddpix 0 vrst rst_line sh_line ab_line col rows127
+Xrows vddpix 0 vrst rst_line sh_line ab_line col dark_rows
 * estimated wire load of the column line
 Cw_col col 0 0.3p
 
@@ -34,6 +34,7 @@ Xcol vdd 0 col iref testi test_en sample az strobe psteer nsteer cmp int column
 .ic v(xcol.xsi.g)=0.64 v(xpark.g)=0.64
 
 .control
+save v(cmp)
 tran 2n 18.5u 0 10n
 * the fixed current starts when PSTEER falls at 13.8 us
 meas tran t_fall when v(cmp)=0.6 fall=last

@@ -29,7 +29,8 @@ vseli seli 0 pwl(0 0 2u 0 2.0005u {vdd} 12.5u {vdd} 12.5005u 0)
 xselbuf sel seli vdd 0 sg13g2_buf_1
 
 * selected pixel and the other rows, each through an ammeter (vsel, vrows)
-xpix vddpix 0 vrst rst sh ab sel colsel pixel light={light}
+xpix vddpix 0 vrst rst sh ab sel colsel pd pixel
+xlight vddpix pd photocurrent current={light}
 vsel colsel col 0
 xrows vddpix 0 vrst rst sh ab colrows rows127
 vrows colrows col 0

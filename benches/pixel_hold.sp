@@ -25,7 +25,8 @@ cab ab 0 0.2p
 vseli seli 0 pwl(0 {vdd} 12.5u {vdd} 12.5005u 0 20.5u 0 20.5005u {vdd} 2512.5u {vdd} 2512.5005u 0 2520.5u 0 2520.5005u {vdd})
 xselbuf sel seli vdd 0 sg13g2_buf_1
 
-xpix vddpix 0 vrst rst sh ab sel col pixel light={light}
+xpix vddpix 0 vrst rst sh ab sel col pd pixel
+xlight vddpix pd photocurrent current={light}
 ccol col 0 0.4p
 
 * column cascode into P, held near 0.6 V by a 20 kOhm source

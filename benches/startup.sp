@@ -14,7 +14,7 @@ Rlow 0 low 50
 Iref vdd iref 100n
 Cref iref 0 0.2p
 Xbuf_park park_b park vdd 0 sg13g2_buf_1
-Xpark vdd 0 iref park_n park_b park_busy si_cell
+Xpark vdd 0 iref park_n park_b park_busy park_n si_cell
 
 * 150 nA on the column line with its 127 deselected rows
 Itest vddpix testi 150n
@@ -24,7 +24,7 @@ Vrst_on rst_on 0 -1.0
 Rrst rst_on rst_line 1k
 Rsh rst_on sh_line 1k
 Xvrst vddpix 0 vrst vrst_gen
-Xrows vddpix 0 vrst rst_line sh_line vddpix col rows127
+Xrows vddpix 0 vrst rst_line sh_line vddpix col dark_rows
 Cw_col col 0 0.3p
 
 Xcol vdd 0 col iref testi test_en sample az low low low cmp int column
@@ -35,6 +35,7 @@ Xcol vdd 0 col iref testi test_en sample az low low low cmp int column
 .option reltol=1e-3
 
 .control
+save v(xcol.xcascode.vb1) v(xcol.xcascode.vb2) v(xcol.xsi.vw) v(xcol.vtl)
 tran 5n 40u 0 20n
 * the last time that any bias node lies outside 1% of its final value
 meas tran f0 find v(xcol.xcascode.vb1) at=40u

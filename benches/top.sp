@@ -1,7 +1,6 @@
 * Whole circuit from power-up: two columns, their pixels and the co-simulated control
 .include benches/lib/control.sp
 .include benches/lib/pixel_drive.sp
-.include benches/lib/array.sp
 .include spice/column.sp
 
 * The supplies ramp over 1 us and the control leaves reset at 2.1 us. Row 0
@@ -26,7 +25,7 @@ Xcontrol vdd 0 clk rst_n cmp0 cmp1
 Iref vdd iref pwl(0 0 1u 100n)
 Cref iref 0 0.2p
 Xbuf_park park_b park vdd 0 sg13g2_buf_1
-Xpark vdd 0 iref park_n park_b park_busy si_cell
+Xpark vdd 0 iref park_n park_b park_busy park_n si_cell
 
 * global shutter from the sensor's row driver: reset to 20 us, exposure to 32 us
 Vrst rst_src 0 pwl(0 0 1u -1.0 20u -1.0 20.2u {vddpix})
@@ -38,14 +37,21 @@ Vab ab_src 0 pwl(0 0 1u {vddpix} 32.4u {vddpix} 32.6u -1.0)
 Rab ab_src ab_line 1k
 Xvrst vddbias 0 vrst vrst_gen
 
-* row drivers: kit buffers from the control's decoded selects
-Xsel0 sel0_b sel0_n vdd 0 sg13g2_buf_1
-Xsel1 sel1_b sel1_n vdd 0 sg13g2_buf_1
+* row drivers: kit buffers from the control's decoded selects, each into an
+* estimated row line of 2 mm of Metal2 with the select gates of 100 columns
+Xsel0 drive0 sel0_n vdd 0 sg13g2_buf_4
+Rrow0 drive0 sel0_b 800
+Crow0 sel0_b 0 1p
+Xsel1 drive1 sel1_n vdd 0 sg13g2_buf_4
+Rrow1 drive1 sel1_b 800
+Crow1 sel1_b 0 1p
 
 * column 0: two lit pixels and 126 dark rows
-Xp00 vddpix0 0 vrst rst_line sh_line ab_line sel0_b col0 pixel light=300p
-Xp01 vddpix0 0 vrst rst_line sh_line ab_line sel1_b col0 pixel light=1300p
-Xrows0 vddpix0 0 vrst rst_line sh_line ab_line col0 rows126
+Xp00 vddpix0 0 vrst rst_line sh_line ab_line sel0_b col0 pd00 pixel
+Xl00 vddpix0 pd00 photocurrent current=300p
+Xp01 vddpix0 0 vrst rst_line sh_line ab_line sel1_b col0 pd01 pixel
+Xl01 vddpix0 pd01 photocurrent current=1300p
+Xrows0 vddpix0 0 vrst rst_line sh_line ab_line col0 dark_rows rows=126
 * estimated wire load of the column line: 2.56 mm of Metal2
 Cw_col0 col0 0 0.3p
 * the converter's input current: Vline0 is an ammeter only
@@ -53,9 +59,11 @@ Vline0 col0 line0 0
 Xcol0 vdd 0 line0 iref testi0 0 sample0 az strobe psteer nsteer cmp0 int0 column
 
 * column 1
-Xp10 vddpix1 0 vrst rst_line sh_line ab_line sel0_b col1 pixel light=1000p
-Xp11 vddpix1 0 vrst rst_line sh_line ab_line sel1_b col1 pixel light=700p
-Xrows1 vddpix1 0 vrst rst_line sh_line ab_line col1 rows126
+Xp10 vddpix1 0 vrst rst_line sh_line ab_line sel0_b col1 pd10 pixel
+Xl10 vddpix1 pd10 photocurrent current=1000p
+Xp11 vddpix1 0 vrst rst_line sh_line ab_line sel1_b col1 pd11 pixel
+Xl11 vddpix1 pd11 photocurrent current=700p
+Xrows1 vddpix1 0 vrst rst_line sh_line ab_line col1 dark_rows rows=126
 Cw_col1 col1 0 0.3p
 Vline1 col1 line1 0
 Xcol1 vdd 0 line1 iref testi1 0 sample1 az strobe psteer nsteer cmp1 int1 column
@@ -64,15 +72,12 @@ Xcol1 vdd 0 line1 iref testi1 0 sample1 az strobe psteer nsteer cmp1 int1 column
 Ctesti0 testi0 0 0.1p
 Ctesti1 testi1 0 0.1p
 
-* This bench resolves codes of 0.39 % of full scale, so it runs at ngspice's
-* default relative tolerance. The configuration's 1e-4 serves the 0.1 % copy
-* benches and would more than double this run. With the default gmin the
-* time step collapsed where the comparator falls in the fixed current. A gmin
-* of 1e-11 moved a held SI copy by 0.0006 % over 2 ms (si_hold at typical);
-* 1e-10 has not been run there.
-.option reltol=1e-3 gmin=1e-10
+* The configuration's relative tolerance of 1e-4 holds here too. At 1e-3 the
+* solver kept its 10 ns step into the comparator's regenerative edge and then
+* could not leave the last point ("timestep too small" at the fall).
 
 .control
+save v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6) v(a7) v(aovf) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(bovf) i(vline0) i(vline1)
 tran 2n 81.2u 0 10n
 
 let half = 0.5

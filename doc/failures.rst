@@ -140,9 +140,13 @@ Transients stopped with "timestep too small"
 
 The power bench outran its time
    With the 40 MHz clock that the column's logic cells need, the power bench
-   with 127 deselected rows did not finish within 25 minutes. The rows add
-   about 1 pA, so the power bench leaves them out and keeps their junctions
-   in the line's capacitance.
+   with 127 deselected rows did not finish within 25 minutes, and without
+   the rows it still took 19 minutes in CI. The logic cells now sit on a rail
+   of their own and are clocked for three windows of 40 clocks after the row
+   (idle, the row's events, the rest of the fixed current), weighted by the
+   time each state lasts in a row. The dark rows are back, as one multiplied
+   instance. The bench takes under 5 minutes at typical and reads 13.86 uW
+   against 13.76 uW before.
 
 The whole circuit at slow_cold does not simulate
    With 256 pixels the whole-circuit run at slow_cold cost about 1.7 s of
@@ -153,7 +157,14 @@ The whole circuit at slow_cold does not simulate
    with "timestep too small". A 1e15 Ohm shunt on every node cut the cost per
    point only threefold. With the final settings of the code benches it ran
    on, but did not reach its first row within the bench's 30 minutes in CI.
-   The row stays open until the cause inside the pixel array is found.
+   The cost was the 252 separate dark pixels. Each column's dark rows are
+   now one pixel instance whose devices carry the row count (m). They draw
+   no mismatch in these benches and see identical terminals, and the codes
+   bench at typical gives the same four codes (25, 128, 230, 255) with 127
+   separate instances as with the multiplied one, in 8.4 minutes against
+   1.4. The 127-row leakage agrees within 4 % at typical (1.03 against
+   0.99 pA) and within 0.03 % at fast_hot (0.1949 nA). The whole circuit at
+   slow_cold now runs in under 3 minutes.
 
 Reset-level sweep lost its handle
    Replacing the reset-level generator's current source by one that follows
@@ -174,3 +185,40 @@ An unknown that was not there
    the SAMPLE outputs reported an unknown on every clock although no bit was
    X or Z. The refresh bench now tests the XOR reduction of those bits, which
    is X exactly when one of them is.
+
+The first row after power-up read low at fast_hot
+   The codes bench read its first row 1.6 LSB low at fast_hot and the later
+   rows within 0.4 LSB. Converting 150, 110, 110 and 150 nA in that order
+   told the two causes apart: the first row read 125 for 150 nA (-3 LSB)
+   and the third 26 for 110 nA, so it was the first row, not the low end.
+   The control serves two columns, but the bench had only one column's SI
+   cell. In the second column's sample turns nothing held the IREF line, it
+   floated to the rail, and the last power-up sample of the first cell
+   started from there. The bench now carries the second column's cell, and
+   the same order reads 128, 26, 26 and 128. The whole-circuit bench always
+   had both cells.
+
+Time reversal in the co-simulation
+   At slow_cold two of three sweeps of other currents printed "time reversal
+   in Icarus Shim VPI" at a clock edge, so the run was void. d_cosim cannot
+   step back. When Icarus answered a clock edge more than its output delay
+   (1 ns) after the edge, d_cosim cut ngspice's step back to the edge, and a
+   step rejected there then landed before it. With a delay of 10 ns, the
+   longest step of these benches, no step is cut. The control's outputs then
+   reach the column 10 ns after each edge, against about 1 ns in the
+   product, which moves every crossing 0.4 of a clock later. More Newton
+   iterations (itl4 of 100) did not help.
+
+Timestep too small at the comparator's fall
+   Converting 150 nA as the first row at fast_hot stopped at 58.09 us with
+   "timestep too small" (1.25e-20 s, cause unrecorded), as the first cut had
+   at slow_cold with other currents. The run is deterministic, so it was
+   repeated with all nodes saved: the solver held its 10 ns maximum step
+   until the comparator's second stage moved 0.1 V within one step, and no
+   smaller step from the last accepted point converged. That point had been
+   accepted at the codes benches' relative tolerance of 1e-3. More Newton
+   iterations (itl4 of 50) still failed, while each of reltol 1e-4, the
+   default gmin and a 1e12 Ohm shunt passed that case. The code benches now
+   run at the configuration's reltol of 1e-4 with the default gmin, and
+   every run of the sweep in the crossings record finishes.
+

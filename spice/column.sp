@@ -11,7 +11,7 @@ Xbuf_test   test_b   TEST   VDD VSS sg13g2_buf_1
 
 * analog blocks
 Xcascode    VDD VSS COL p TESTI test_b                     col_cascode
-Xsi         VDD VSS IREF n sample_b busy                   si_cell
+Xsi         VDD VSS IREF n sample_b busy n                 si_cell
 Xtoggle     VDD VSS p n INT vtl psteer_b nsteer_b busy CMP vtl toggle
 Xcomparator VDD VSS INT vtl az_b strobe_b CMP y1 y1 y2 y2  comparator
 

@@ -1,10 +1,9 @@
 * five-PMOS global-shutter pixel
-.subckt pixel VDDPIX VSS VRST RST SH AB SEL COL light=0
+.subckt pixel VDDPIX VSS VRST RST SH AB SEL COL PD
 
 * photodiode, 8 um x 8 um p+ in the pixel n-well
-xpd pd VDDPIX dpantenna w=8u l=8u                                                   $ 16 % fill, beside the storage MIM
-* The bench sets the photocurrent through the light parameter.
-iph VDDPIX pd {light}
+xpd PD VDDPIX dpantenna w=8u l=8u                                                   $ 16 % fill, beside the storage MIM
+* The photocurrent comes from the bench's light source on PD.
 
 * reset, shutter and anti-blooming drain
 * Everything on g is thick oxide, because thin-oxide gates and switches on g
@@ -13,8 +12,8 @@ iph VDDPIX pd {light}
 * swings RST, SH and AB from -1.0 V (on) to VDDPIX (off).
 * xrst and xsh share the drain diffusion on g, so each carries half of it.
 xrst g RST VRST VDDPIX sg13_hv_pmos w=0.3u l=0.5u as=0.12p ad=0.06p ps=1.4u pd=0.4u   $ small, low injection
-xsh g SH pd VDDPIX sg13_hv_pmos w=0.3u l=0.5u as=0.12p ad=0.06p ps=1.4u pd=0.4u      $ small, low injection
-xab VRST AB pd VDDPIX sg13_hv_pmos w=0.3u l=0.5u as=0.12p ad=0.12p ps=1.4u pd=1.4u  $ clamps pd while on
+xsh g SH PD VDDPIX sg13_hv_pmos w=0.3u l=0.5u as=0.12p ad=0.06p ps=1.4u pd=0.4u      $ small, low injection
+xab VRST AB PD VDDPIX sg13_hv_pmos w=0.3u l=0.5u as=0.12p ad=0.12p ps=1.4u pd=1.4u  $ clamps pd while on
 
 * storage capacitor
 * The MIM plate also shields the storage node from light. It slows the
@@ -27,6 +26,6 @@ xsel COL SEL x VDDPIX sg13_hv_pmos w=1.6u l=2u as=0.64p ad=0.64p ps=4u pd=4u    
 
 * estimated wire loads
 cw_g g VSS 1f
-cw_pd pd VSS 2f
+cw_pd PD VSS 2f
 cw_x x VSS 1f
 .ends pixel

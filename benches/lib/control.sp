@@ -12,7 +12,14 @@
 * The logic's outputs rise in 1 ns, as a flip-flop driving its wire to the
 * kit buffer does; 100 ps edges stalled the time step at fast_hot.
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cosim.vvp"]
+* d_cosim cannot step back. When Icarus answers a clock edge more than its
+* delay after the edge, it cuts ngspice's step back to the edge, and a step
+* rejected there then lands before the edge ("time reversal in Icarus Shim",
+* seen at slow_cold). With a delay of 10 ns, the longest step of the code
+* benches, no step is ever cut. The control's outputs then reach the column
+* 10 ns after each edge, against about 1 ns in the product, which adds 0.4 LSB
+* to every code of these benches.
+.model logic d_cosim simulation="ivlng" delay=10n sim_args=["$ROOT/build/rtl/cosim.vvp"]
 
 * vectors are listed most significant bit first
 * estimated wire from each comparator to the logic's synchroniser input; it
