@@ -7,9 +7,9 @@ RTL     := rtl/clock_gate.sv rtl/column_code.sv rtl/converter_control.sv
 IVERILOG_FLAGS := -g2012
 
 BENCHES := codes si_copy si_settle si_hold colmatch power loops startup noise top \
-           pixel pixel_hold cascode comparator
+           pixel pixel_hold cascode comparator pcliff
 
-.PHONY: all rtl logic lint test run $(BENCHES) clean
+.PHONY: all rtl logic lint test run sweep crossings mismatch $(BENCHES) clean
 
 all: rtl
 
@@ -43,9 +43,52 @@ $(BENCHES): rtl
 run: rtl
 	signoff sim $(CONFIG) top --corner typical
 
+# Longer records, outside CI. Each writes its runs under build/records/.
+RECORDS := build/records
+SWEEP_SETS := 103.1,128.1,153.1,178.1 111.3,136.3,161.3,186.3 119.7,144.7,169.7,194.7 150,110,110,150
+
+# twelve currents over the range at both extreme corners, and a case that tells
+# the first row after power-up from the low end of the range
+sweep: rtl
+	@for corner in slow_cold fast_hot; do \
+	  for set in $(SWEEP_SETS); do \
+	    set -- $$(echo $$set | tr , ' '); \
+	    signoff sim $(CONFIG) codes --corner $$corner -j 1 \
+	      --at i0=$$1 --at i1=$$2 --at i2=$$3 --at i3=$$4 \
+	      --out $(RECORDS)/sweep/$$corner-$$1 || exit 1; \
+	  done; \
+	done
+
+# each block's shortest bench at the crossings of the specification's ranges
+CROSSING_BENCHES := pixel cascode si_copy si_settle pcliff comparator
+crossings: rtl
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) \
+	  --corner slow_cold,ff_hot_low,slow_cold_bcs,fast_hot_wcs --samples 0 \
+	  --out $(RECORDS)/crossings
+
+# the matching benches with 30 fixed-seed samples at both extreme corners
+mismatch: rtl
+	signoff sim $(CONFIG) colmatch si_copy --corner slow_cold,fast_hot --samples 30 \
+	  --out $(RECORDS)/mismatch
+
 test: rtl
 	python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest
 	python3 -m pytest -q tests
 
 clean:
 	rm -rf $(BUILD)
+
+# ---- layout ----
+
+LAYOUT_CELLS := si_cell toggle comparator
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: gds plots
+
+gds: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: layout/%.py
+	$(KLAYOUT) -r $<
+
+plots: gds
+	$(KLAYOUT) -r layout/core_plot.py
