@@ -7,16 +7,23 @@ Vdd vdd 0 {vdd}
 Iref 0 iref 100n
 Cline iref 0 0.2p
 
+* control drives, each through 1 kOhm as from a logic output
 * sample sequence on the 25 ns grid: cell (its previous copy, solved at the
 * operating point), park, neighbour, cell, park
-Vs_park s_park_in 0 pwl(0 0 0.5u 0 0.5001u {vdd} 1.5u {vdd} 1.5001u 0 9.5u 0 9.5001u {vdd})
-Vs_neigh s_neigh_in 0 pwl(0 0 1.5u 0 1.5001u {vdd} 5.5u {vdd} 5.5001u 0)
-Vs_cell s_cell_in 0 pwl(0 {vdd} 0.5u {vdd} 0.5001u 0 5.5u 0 5.5001u {vdd} 9.5u {vdd} 9.5001u 0)
+Vs_park s_park_src 0 pwl(0 0 0.5u 0 0.5001u {vdd} 1.5u {vdd} 1.5001u 0 9.5u 0 9.5001u {vdd})
+Rs_park s_park_src s_park_in 1k
+Vs_neigh s_neigh_src 0 pwl(0 0 1.5u 0 1.5001u {vdd} 5.5u {vdd} 5.5001u 0)
+Rs_neigh s_neigh_src s_neigh_in 1k
+Vs_cell s_cell_src 0 pwl(0 {vdd} 0.5u {vdd} 0.5001u 0 5.5u 0 5.5001u {vdd} 9.5u {vdd} 9.5001u 0)
+Rs_cell s_cell_src s_cell_in 1k
 
 * steering: P lifts INT from 6 us, N alone discharges it from 10 us
-Vpsteer psteer_in 0 pwl(0 0 6u 0 6.0001u {vdd} 10u {vdd} 10.0001u 0)
-Vnsteer nsteer_in 0 pwl(0 0 10u 0 10.0001u {vdd})
-Vidle idle_in 0 0
+Vpsteer psteer_src 0 pwl(0 0 6u 0 6.0001u {vdd} 10u {vdd} 10.0001u 0)
+Rpsteer psteer_src psteer_in 1k
+Vnsteer nsteer_src 0 pwl(0 0 10u 0 10.0001u {vdd})
+Rnsteer nsteer_src nsteer_in 1k
+Vidle idle_src 0 0
+Ridle idle_src idle_in 1k
 
 * control buffers as in the column
 Xb_park s_park s_park_in vdd 0 sg13g2_buf_1
@@ -27,16 +34,20 @@ Xb_nsteer nsteer nsteer_in vdd 0 sg13g2_buf_1
 Xb_idle idle idle_in vdd 0 sg13g2_buf_1
 
 * parking cell, N and BUSY open
-Xpark vdd 0 iref n_park s_park busy_park si_cell
+Xpark vdd 0 iref n_park s_park busy_park n_park si_cell
 
 * neighbour column, replica gate joined to VTL as in the column
-Xneigh vdd 0 iref n_neigh s_neigh busy_neigh si_cell
+Xneigh vdd 0 iref n_neigh s_neigh busy_neigh n_neigh si_cell
 Xneigh_toggle vdd 0 p_neigh n_neigh int_neigh vtl_neigh idle idle busy_neigh cmp_neigh vtl_neigh toggle
 Rcmp_neigh vdd cmp_neigh 10k
+Cw_n_neigh n_neigh 0 10f
 
 * cell under test; Vam is an ammeter only
-Xcell vdd 0 iref n_cell s_cell busy_cell si_cell
+* Each N carries the column's 10 fF wire estimate. On the toggle's side of the
+* ammeter it counts with C_INT, as in the column, and not as copy error.
+Xcell vdd 0 iref n_cell s_cell busy_cell n_cell si_cell
 Vam n_toggle n_cell 0
+Cw_n n_toggle 0 10f
 Xcell_toggle vdd 0 p_cell n_toggle int vtl psteer nsteer busy_cell cmp vtl toggle
 Rcmp vdd cmp 10k
 Ipix vdd p_cell 300n

@@ -7,11 +7,15 @@ Vdd vdd 0 {vdd}
 Iref 0 iref 100n
 Cline iref 0 0.2p
 
+* control drives, each through 1 kOhm as from a logic output
 * cell (its previous copy, solved at the operating point), park, cell, then
 * park for the whole hold
-Vs_park s_park_in 0 pwl(0 0 0.5u 0 0.5001u {vdd} 1.5u {vdd} 1.5001u 0 5.5u 0 5.5001u {vdd})
-Vs_cell s_cell_in 0 pwl(0 {vdd} 0.5u {vdd} 0.5001u 0 1.5u 0 1.5001u {vdd} 5.5u {vdd} 5.5001u 0)
-Vidle idle_in 0 0
+Vs_park s_park_src 0 pwl(0 0 0.5u 0 0.5001u {vdd} 1.5u {vdd} 1.5001u 0 5.5u 0 5.5001u {vdd})
+Rs_park s_park_src s_park_in 1k
+Vs_cell s_cell_src 0 pwl(0 {vdd} 0.5u {vdd} 0.5001u 0 1.5u 0 1.5001u {vdd} 5.5u {vdd} 5.5001u 0)
+Rs_cell s_cell_src s_cell_in 1k
+Vidle idle_src 0 0
+Ridle idle_src idle_in 1k
 
 * control buffers as in the column
 Xb_park s_park s_park_in vdd 0 sg13g2_buf_1
@@ -19,11 +23,14 @@ Xb_cell s_cell s_cell_in vdd 0 sg13g2_buf_1
 Xb_idle idle idle_in vdd 0 sg13g2_buf_1
 
 * parking cell, N and BUSY open
-Xpark vdd 0 iref n_park s_park busy_park si_cell
+Xpark vdd 0 iref n_park s_park busy_park n_park si_cell
 
 * cell under test holds into VTL; Vam is an ammeter only
-Xcell vdd 0 iref n_cell s_cell busy_cell si_cell
+* Each N carries the column's 10 fF wire estimate. On the toggle's side of the
+* ammeter it counts with C_INT, as in the column, and not as copy error.
+Xcell vdd 0 iref n_cell s_cell busy_cell n_cell si_cell
 Vam n_toggle n_cell 0
+Cw_n n_toggle 0 10f
 Xcell_toggle vdd 0 p_cell n_toggle int vtl idle idle busy_cell cmp vtl toggle
 Rcmp vdd cmp 10k
 

@@ -8,18 +8,23 @@ Iref 0 iref 100n
 Cline iref 0 0.2p
 
 * The neighbour samples IREF plus 3 nA, then IREF minus 3 nA. Each offset moves
-* its held V_GS by about 2 mV (gm near 1.3 uS), which stands in for a 3-sigma
+* its held V_GS by about 3 mV (gm near 1.04 uS), which stands in for a 3-sigma
 * M1 mismatch in either direction. The offset is off whenever the cell under
 * test samples.
 Ioffset 0 iref pwl(0 0 1.5u 0 1.5001u 3n 5.5u 3n 5.5001u 0 12u 0 12.0001u -3n 16u -3n 16.0001u 0)
 
-* sample sequence on the 25 ns grid
+* sample sequence on the 25 ns grid, every control drive through 1 kOhm as
+* from a logic output
 * cell: previous copy from the operating point, 4 us after neighbour high,
 * 4 us after neighbour low, 40 us reference copy
-Vs_park s_park_in 0 pwl(0 0 0.5u 0 0.5001u {vdd} 1.5u {vdd} 1.5001u 0 9.5u 0 9.5001u {vdd} 12u {vdd} 12.0001u 0 20u 0 20.0001u {vdd} 22.5u {vdd} 22.5001u 0 62.5u 0 62.5001u {vdd})
-Vs_neigh s_neigh_in 0 pwl(0 0 1.5u 0 1.5001u {vdd} 5.5u {vdd} 5.5001u 0 12u 0 12.0001u {vdd} 16u {vdd} 16.0001u 0)
-Vs_cell s_cell_in 0 pwl(0 {vdd} 0.5u {vdd} 0.5001u 0 5.5u 0 5.5001u {vdd} 9.5u {vdd} 9.5001u 0 16u 0 16.0001u {vdd} 20u {vdd} 20.0001u 0 22.5u 0 22.5001u {vdd} 62.5u {vdd} 62.5001u 0)
-Vidle idle_in 0 0
+Vs_park s_park_src 0 pwl(0 0 0.5u 0 0.5001u {vdd} 1.5u {vdd} 1.5001u 0 9.5u 0 9.5001u {vdd} 12u {vdd} 12.0001u 0 20u 0 20.0001u {vdd} 22.5u {vdd} 22.5001u 0 62.5u 0 62.5001u {vdd})
+Rs_park s_park_src s_park_in 1k
+Vs_neigh s_neigh_src 0 pwl(0 0 1.5u 0 1.5001u {vdd} 5.5u {vdd} 5.5001u 0 12u 0 12.0001u {vdd} 16u {vdd} 16.0001u 0)
+Rs_neigh s_neigh_src s_neigh_in 1k
+Vs_cell s_cell_src 0 pwl(0 {vdd} 0.5u {vdd} 0.5001u 0 5.5u 0 5.5001u {vdd} 9.5u {vdd} 9.5001u 0 16u 0 16.0001u {vdd} 20u {vdd} 20.0001u 0 22.5u 0 22.5001u {vdd} 62.5u {vdd} 62.5001u 0)
+Rs_cell s_cell_src s_cell_in 1k
+Vidle idle_src 0 0
+Ridle idle_src idle_in 1k
 
 * control buffers as in the column
 Xb_park s_park s_park_in vdd 0 sg13g2_buf_1
@@ -28,16 +33,20 @@ Xb_cell s_cell s_cell_in vdd 0 sg13g2_buf_1
 Xb_idle idle idle_in vdd 0 sg13g2_buf_1
 
 * parking cell, N and BUSY open
-Xpark vdd 0 iref n_park s_park busy_park si_cell
+Xpark vdd 0 iref n_park s_park busy_park n_park si_cell
 
 * neighbour column, replica gate joined to VTL as in the column
-Xneigh vdd 0 iref n_neigh s_neigh busy_neigh si_cell
+Xneigh vdd 0 iref n_neigh s_neigh busy_neigh n_neigh si_cell
 Xneigh_toggle vdd 0 p_neigh n_neigh int_neigh vtl_neigh idle idle busy_neigh cmp_neigh vtl_neigh toggle
 Rcmp_neigh vdd cmp_neigh 10k
+Cw_n_neigh n_neigh 0 10f
 
 * cell under test holds into VTL between samples; Vam is an ammeter only
-Xcell vdd 0 iref n_cell s_cell busy_cell si_cell
+* Each N carries the column's 10 fF wire estimate. On the toggle's side of the
+* ammeter it counts with C_INT, as in the column, and not as copy error.
+Xcell vdd 0 iref n_cell s_cell busy_cell n_cell si_cell
 Vam n_toggle n_cell 0
+Cw_n n_toggle 0 10f
 Xcell_toggle vdd 0 p_cell n_toggle int vtl idle idle busy_cell cmp vtl toggle
 Rcmp vdd cmp 10k
 

@@ -35,21 +35,23 @@ Xcol vdd 0 col iref testi test_en sample az low low low cmp int column
 .option reltol=1e-3
 
 .control
-save v(xcol.xcascode.vb1) v(xcol.xcascode.vb2) v(xcol.xsi.vw) v(xcol.vtl)
+save v(xcol.xcascode.vb1) v(xcol.xcascode.vb2) v(xcol.xsi.vw) v(xcol.xsi.vn) v(xcol.vtl)
 tran 5n 40u 0 20n
 * the last time that any bias node lies outside 1% of its final value
 meas tran f0 find v(xcol.xcascode.vb1) at=40u
 meas tran f1 find v(xcol.xcascode.vb2) at=40u
 meas tran f2 find v(xcol.xsi.vw) at=40u
 meas tran f3 find v(xcol.vtl) at=40u
+meas tran f4 find v(xcol.xsi.vn) at=40u
 let out0 = abs(v(xcol.xcascode.vb1) - f0) gt 0.01 * abs(f0)
 let out1 = abs(v(xcol.xcascode.vb2) - f1) gt 0.01 * abs(f1)
 let out2 = abs(v(xcol.xsi.vw) - f2) gt 0.01 * abs(f2)
 let out3 = abs(v(xcol.vtl) - f3) gt 0.01 * abs(f3)
-let outside = (out0 + out1 + out2 + out3) gt 0
+let out4 = abs(v(xcol.xsi.vn) - f4) gt 0.01 * abs(f4)
+let outside = (out0 + out1 + out2 + out3 + out4) gt 0
 let last_outside = vecmax(time * outside)
 * counted from the start of the ramp
 let settle_us = 1e6 * last_outside
-print f0 f1 f2 f3 settle_us
+print f0 f1 f2 f3 f4 settle_us
 .endc
 .end
