@@ -19,6 +19,12 @@ Xbstb stb stb_in vdd 0 sg13g2_buf_1
 Xbpst pst pst_in vdd 0 sg13g2_buf_1
 Xbnst nst nst_in vdd 0 sg13g2_buf_1
 Xbbusy busy 0 vdd 0 sg13g2_buf_1
+* control lines along the core and CMP, as estimated in the column
+Cw_az az 0 15f
+Cw_stb stb 0 15f
+Cw_pst pst 0 15f
+Cw_nst nst 0 15f
+Cw_cmp cmp 0 10f
 
 * pixel current minus copy gives about 60 mV in the fixed time
 Ipix vdd p 160n
@@ -30,20 +36,34 @@ Xtog vdd 0 p n int vtl pst nst busy cmp vtl toggle
 Xcmp vdd 0 int vtl az stb cmp y1 y1 y2 y2 comparator
 Xff q q_b 0 cmp vdd vdd 0 sg13g2_dfrbp_1
 
-* leakage copy: INT held 100 mV above its own VTL, both INT switches off, strobe high
-* Vleak is an ammeter only; its current is what INT would lose.
+* leakage copy: INT2 held 100 mV above its own VTL, both INT switches off,
+* strobe high from the fixed time on
+* Ilift raises the hold node 100 mV above VTL2 across Rlift, and Ireturn takes
+* the same current out of VTL2 so that the replica keeps its level. The copy's
+* auto-zero stays open: a closed one pulls INT2 to V_M, and the hold's recovery
+* tail would still flow in the window. Vleak is an ammeter only; its current is
+* what INT would lose. Each copy has its own buffers, as in the column.
+Xbaz2 az2 0 vdd 0 sg13g2_buf_1
+Xbstb2 stb2 stb_in vdd 0 sg13g2_buf_1
 Xbpst2 pst2 0 vdd 0 sg13g2_buf_1
 Xbnst2 nst2 0 vdd 0 sg13g2_buf_1
 Xbbusy2 busy2 0 vdd 0 sg13g2_buf_1
+Cw_az2 az2 0 15f
+Cw_stb2 stb2 0 15f
+Cw_pst2 pst2 0 15f
+Cw_nst2 nst2 0 15f
+Cw_cmp2 cmp2 0 10f
 Ipix2 vdd p2 160n
 Icopy2 n2 0 100n
 Cp2 p2 0 20f
 Cn2 n2 0 20f
-Eheld held 0 vtl2 0 1
-Vstep held_up held 0.1
-Vleak held_up int2 0
+Ilift vdd lift 10u
+Rlift lift vtl2 10k
+Ireturn vtl2 0 10u
+Rhold lift held 10k
+Vleak held int2 0
 Xtog2 vdd 0 p2 n2 int2 vtl2 pst2 nst2 busy2 cmp2 vtl2 toggle
-Xcmp2 vdd 0 int2 vtl2 az stb cmp2 y1_2 y1_2 y2_2 y2_2 comparator
+Xcmp2 vdd 0 int2 vtl2 az2 stb2 cmp2 y1_2 y1_2 y2_2 y2_2 comparator
 Xff2 q2 q2_b 0 cmp2 vdd vdd 0 sg13g2_dfrbp_1
 
 .tran 2n {tstop} 0 5n
@@ -52,8 +72,16 @@ Xff2 q2 q2_b 0 cmp2 vdd vdd 0 sg13g2_dfrbp_1
 .control
 run
 meas tran vm_v find v(int) at=2.37u
-meas tran t_int when v(int)=vm_v fall=last
 meas tran t_cmp when v(cmp)=0.6 fall=last
+
+* INT is taken from where it stands when CMP falls back to V_M along its slope over the
+* last 100 ns. A comparator that fires early stops the ramp through its N gate, so INT
+* may never reach V_M, and the delay comes out negative.
+let t_a = t_cmp - 100e-9
+meas tran v_a find v(int) at=$&t_a
+meas tran v_cmp find v(int) at=$&t_cmp
+let slope = (v_cmp - v_a) / 100e-9
+let t_int = t_cmp + (vm_v - v_cmp) / slope
 meas tran leak_a avg i(vleak) from=5u to=8.5u
 let v_m_mv = 1000*vm_v
 let delay_ns = 1e9*(t_cmp - t_int)

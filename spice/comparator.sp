@@ -2,8 +2,11 @@
 .subckt comparator VDD VSS INT VTL AZ STROBE CMP Y1 Y1F Y2 Y2F
 
 * first inverter, drawn exactly like the VTL replica in the toggle
-Xa_n Y1 INT VSS VSS sg13_lv_nmos w=0.6u l=1.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ equal n/p holds V_M flat
-Xa_p Y1 INT VDD VDD sg13_lv_pmos w=0.6u l=1.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ current sets ramp delay
+* Its current sets how fast Y1 can follow the ramp, which is most of the delay. At
+* 0.6/0.6 um and L = 1.5 um it drew 3.1 uA and gave 41 ns at slow_cold as drawn.
+* The wider P puts V_M about 20 mV higher, clear of 420 mV at ff, 85 C and 1.14 V.
+Xa_n Y1 INT VSS VSS sg13_lv_nmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 6.6 uA at V_M, typical
+Xa_p Y1 INT VDD VDD sg13_lv_pmos w=1.05u l=1u as=0.357p ad=0.357p ps=2.78u pd=2.78u $ P/N 1.3 sets V_M
 
 * auto-zero T-switch on INT
 * The midpoint is held at VTL while AZ is low, so the INT side never sees more
@@ -22,10 +25,21 @@ Xstb Y1 STROBE VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 * second stage, AC-coupled and auto-zeroed
 * vx floats at about 0.05 V through the fixed time, so its switch is thick oxide.
 * An sg13_lv switch there leaked enough at fast_hot to move vx by 50 mV and fire early.
-Xcc Y1 vx cap_cmim w=7u l=7u $ minimum MIM, 30x stage input
+* The switch is a T like the first stage's, with its midpoint held at VTL once AZ falls.
+* Y2F then no longer couples onto vx while Y2 swings at the trip, which cost about
+* 0.7 ns of delay at slow_cold as drawn, and VTL sits close to vx's own auto-zero level.
+Xcc Y1 vx cap_cmim w=7u l=7u $ 30x stage input, 5u and 9u gave no less delay
 Xb_n Y2 vx VSS VSS sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ small load on Y1
 Xb_p Y2 vx VDD VDD sg13_lv_pmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ small load on Y1
-Xaz2 vx AZ Y2F VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ thick oxide, holds vx
+Xaz2 vx AZ az2_mid VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ thick oxide, holds vx
+* The dummy on az_b takes back the switch's own kick on vx when AZ falls. A half-size
+* dummy would cancel it, but 0.3 um is the thick-oxide minimum width, so this one leaves
+* vx about as far above its auto-zero level as the switch alone left it below. The
+* early bias takes back part of the ramp delay: 23.3 to 17.3 ns at slow_cold as drawn,
+* and -3.4 to -14.8 ns at fast_hot.
+Xaz2_dum vx az_b vx VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same size as the switch
+Xaz2_out az2_mid AZ Y2F VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ low injection
+Xaz2_tie az2_mid az_b VTL VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ midpoint to VTL
 
 * output stage, NOR with AZ holds CMP high in reset
 Xc_p1 vw_mid AZ VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cuts crowbar in reset
@@ -34,11 +48,4 @@ Xc_n1 vw Y2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd
 Xhold vw AZ VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hold device
 Xo_p CMP vw VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives gate and flip-flop
 Xo_n CMP vw VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives gate and flip-flop
-
-* estimated wire loads
-Cw_int INT VSS 5f
-Cw_y1 Y1 VSS 1f
-Cw_vx vx VSS 1f
-Cw_y2 Y2 VSS 1f
-Cw_cmp CMP VSS 5f
 .ends comparator

@@ -4,14 +4,17 @@
 * VTL replica, drawn exactly like the comparator's first inverter so VTL tracks V_M
 * Its gate comes out as VTLG so that the loop-gain bench can break the replica's
 * loop. The column joins VTLG to VTL.
-Xrep_n VTL VTLG VSS VSS sg13_lv_nmos w=0.6u l=1.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ same as first inverter
-Xrep_p VTL VTLG VDD VDD sg13_lv_pmos w=0.6u l=1.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ same as first inverter
+Xrep_n VTL VTLG VSS VSS sg13_lv_nmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ same as first inverter
+Xrep_p VTL VTLG VDD VDD sg13_lv_pmos w=1.05u l=1u as=0.357p ad=0.357p ps=2.78u pd=2.78u $ same as first inverter
 
 * P steering pair
-* Short switches keep the channel charge near 0.2 fC, well under one LSB. The charge of the
+* Short switches keep the channel charge near 0.4 fC, well under one LSB. The charge of the
 * INT switch leaving at clock 256 that goes to P drains into VTL through its partner.
-Xp_int P gate_pint INT VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ low injection, 200 nA drop
-Xp_vtl P gate_pvtl VTL VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches INT switch
+* At 0.5 um the INT switch lost 0.05 % of P's current 71 mV above INT's peak at
+* slow_cold; 1 um moved that to 104 mV. With V_M re-centred 19 mV higher it is 85 mV
+* (65 mV with bcs MIM), still clear of the switch's threshold spread.
+Xp_int P gate_pint INT VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ flat 85 mV above INT peak at slow_cold
+Xp_vtl P gate_pvtl VTL VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches INT switch
 
 * N steering pair
 Xn_int N gate_nint INT VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ low injection, 100 nA drop
@@ -54,14 +57,4 @@ Xcint1 INT VSS cap_cmim w=18.6u l=57.2u $ C_INT quarter
 Xcint2 INT VSS cap_cmim w=18.6u l=57.2u $ C_INT quarter
 Xcint3 INT VSS cap_cmim w=18.6u l=57.2u $ C_INT quarter
 Xcint4 INT VSS cap_cmim w=18.6u l=57.2u $ C_INT quarter
-
-* estimated wire loads
-Cw_int INT VSS 15f
-Cw_vtl VTL VSS 10f
-Cw_p P VSS 3f
-Cw_n N VSS 3f
-Cw_gpi gate_pint VSS 1f
-Cw_gpv gate_pvtl VSS 1f
-Cw_gni gate_nint VSS 1f
-Cw_gnv gate_nvtl VSS 1f
 .ends toggle
