@@ -120,3 +120,163 @@ binding row fails), *breaks* (the function fails in a corner) or *margin*
        switch is closed (the cell's BUSY output), so VTL never reaches the
        IREF line.
      - ``si_copy`` (with the neighbour's toggle)
+
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read against the specification by reviewers who
+had no part in it: one in the circuits, one in the benches and CI time, one
+in the logic, tests and documents. They ran short decks of their own at one
+corner each. Each row gives one of their cases with its fix and the run or
+test that now covers it. Figures are from the schematic unless the row says
+otherwise, and the crossings and sweeps named here are recorded in
+"Corners, crossings and mismatch".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The whole circuit at slow_cold never finished (1.7 s of CPU per time
+       point with 252 separate dark pixels), so the row at every corner
+       was unshown, and CI took 39 minutes.
+     - blocks
+     - Each column's dark rows are one pixel instance whose devices carry
+       the row count. With 127 separate instances the codes bench at
+       typical gives the same codes (25, 128, 230, 255), and the 127-row
+       leakage agrees (1.03 against 0.99 pA at typical, 0.1949 nA at
+       fast_hot). Benches save only the vectors that their measures read,
+       and the power bench clocks the logic cells through three short
+       windows in place of a whole row.
+     - ``top`` at three corners in CI; CI's wall time and CPU in the README
+   * - 17
+     - The P steering switch (0.5/0.13 um) lets P's current fall once INT
+       nears 0.57 V at slow_cold, close above INT's peak at 200 nA, and the
+       trip-point row does not guard it.
+     - breaks
+     - The P pair is widened to 1/0.13 um. The ``pcliff`` bench sweeps INT
+       with P steered onto it from the column's double cascode and finds
+       where P's current has fallen by 0.05 %, and the row ``p_cliff``
+       holds that level at least 45 mV (3 sigma of the switch's threshold)
+       above INT's peak at 200 nA. The first-cut size gave 71 mV in this
+       bench at slow_cold (the reviewers' own deck had placed the cliff
+       lower); the new size gives 104 mV at slow_cold and 84 mV with ss
+       devices and bcs MIM.
+     - ``pcliff`` (row ``p_cliff``), at the crossings too
+   * - 18
+     - The SI copy freezes about 0.1 % of sampling noise at every sample
+       (0.35 to 0.47 LSB at 150 nA), and the noise row left the held cell
+       out.
+     - margin
+     - The noise bench adds the cell's noise frozen at the end of its
+       sample (.noise at the gate in the sampling state, referred through
+       gm) and the auto-zero kT/C on INT. The cell was re-sized along the
+       noise against settling line (M1 2/20 um, C_G 18.6 x 16.5 um, which
+       fits the column). The minimum is flat: at 0.07 % settling the frozen
+       copy error stays within 2 % of 0.094 % for M1 widths of 1.5 to
+       2.5 um, so the term falls only from 0.375 to 0.359 LSB at typical.
+     - ``noise`` (row ``noise``, stretch), ``si_settle``
+   * - 19
+     - The SI droop row claimed three recorded attempts, and the records
+       held one.
+     - margin
+     - Both named attempts were made at fast_hot. A smaller drain diffusion
+       on the gate gave -0.044 to -0.059 % (no help). The switch well held
+       at a replica of the gate level gave -0.002 %, so the row is met and
+       kept.
+     - ``si_hold`` (row ``si_droop``)
+   * - 20
+     - Logic and test checks that cannot fail: a never-resampled cell, a
+       missing 255 clamp, a counter start off by three counts, a
+       synchronous reset on the gated clock, a missing AZ lead, and a top
+       bench that takes the first error or drops the sign.
+     - blocks
+     - ``refresh_tb`` counts every open interval to the end of the run and
+       checks which cell follows each row. ``control_tb`` converts 200.5
+       and 201.5 nA and expects 255 with the flag, and centres its window
+       (plus or minus 0.5) on its model's offset of one count. The reset
+       test drops rst_n with the clock still, and STROBE and AZ are checked
+       at the rising edge. The top bench's worst pick is tested with the
+       worst last and negative, in both orders.
+     - each case is a patch that ``tests/test_logic_mutations.py`` and
+       ``tests/test_top_measures.py`` apply to a copy: 245, 2, 10, 2251
+       unknowns, 14 failures, and wrong worst errors
+   * - 21
+     - The loop bench left out the SI cell's own sampling loop and preset
+       a passing 180 degrees.
+     - margin
+     - ``loops`` breaks the SI loop at the N/NF port pair, and a margin
+       that cannot be read prints 0. The SI loop has 86 degrees at every
+       corner.
+     - ``loops`` (row ``stability``)
+   * - 22
+     - The comparator bench held INT through an ideal VCVS, and some PWL
+       drives had no source resistance.
+     - margin
+     - The held copy of INT hangs from VTL through 10 kOhm lifted by a
+       10 uA bench current, with an equal sink on VTL, and every PWL and DC
+       control drive in the benches has a source resistance.
+     - ``comparator``
+   * - 23
+     - The photocurrent source sat inside the pixel subcircuit.
+     - margin
+     - The pixel brings its photodiode node out (PD), and the benches drive
+       it from their own photocurrent source.
+     - ``pixel``, ``pixel_hold``, ``top``
+   * - 24
+     - ``column_logic.sp`` claimed to map ``column_code.sv`` but has no
+       clamp and no last-clock load.
+     - margin
+     - Its header says what it holds and what it leaves out, and that
+       leaving them out overstates the switching (3.11 against 2.45 uW in
+       a run of the cells alone).
+     - ``power``
+   * - 25
+     - The gate-switch dummy is not half the switch.
+     - margin
+     - A half-size dummy overcorrects, because the sampling loop takes back
+       most of the switch's charge as it opens (-0.208 against -0.169 % of
+       copy error at slow_cold). The dummy stays at the minimum 0.15 um,
+       with the switch at 0.5 um, and its comment says why.
+     - ``si_copy``
+   * - 26
+     - The MIM area per column reaches the kit's recommended total per
+       chip at about 7 columns, not 40, and the pixel current follows
+       VDDPIX.
+     - margin
+     - Both are stated for arrays in the README.
+     - ``pixel`` with ``--at vddpix``
+   * - 27
+     - The README called every figure schematic, but the logic rows are
+       RTL.
+     - margin
+     - The results table marks the logic rows as RTL.
+     - README
+   * - 28
+     - The code benches held only for their own currents at slow_cold:
+       other currents stopped with "timestep too small" at the comparator's
+       fall, and a failed read kept the previous row's bits.
+     - blocks
+     - The cause was the benches' relative tolerance of 1e-3, which let
+       the solver keep its 10 ns step into the comparator's regenerative
+       edge. They now run at 1e-4 with the default gmin. d_cosim's time
+       reversal at clock edges, seen in the same sweep, is avoided by an
+       output delay of 10 ns. Every bit is preset to a failing value before
+       each read.
+     - ``make sweep`` (twelve currents at slow_cold and fast_hot, every run
+       finishing); ``tests/test_bench_measures.py`` cuts a run short and
+       expects the later rows to fail
+   * - 29
+     - At fast_hot the codes bench read its first row 1.6 LSB low.
+     - margin
+     - Converting 150, 110, 110 and 150 nA showed it was the first row
+       after power-up, not the low end. The bench lacked the second
+       column's SI cell, so the IREF line floated in its turns. The bench
+       now has it, and the first row reads as the later ones.
+     - ``make sweep`` (the order 150, 110, 110, 150 nA)

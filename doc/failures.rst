@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and
-the fix. Figures are from the schematic, at the bench and corner named.
+Each entry is a failure met while building the first cut and closing it over
+the corners and in layout, with its cause and the fix. Figures are from the
+schematic, at the bench and corner named, unless the entry says extracted.
 
 Pixel
 -----
@@ -66,6 +67,40 @@ Droop against settling
    limit. The cause is the switch well bias, 0.17 V above the held gate at
    fast_hot, whose junction leakage pushes the gate up.
 
+A smaller cell for less frozen noise settled too slowly
+   Halving M1 to 2/20 um (lower gm/Id) at the first-cut C_G of 22x22 um
+   settled to only 0.171 % at slow_cold: the sampling loop slowed (unity
+   gain at 151 kHz) and N's jump at hand-over grew with V_GS. The smaller
+   C_G that followed, 18.6x16.5 um, fits the column and settles to 0.067 %.
+   With M1 at 2/20 um the first-cut cascode bias also left the cascode node
+   at 0.177 V, near M1's saturation voltage, and the copy read -0.278 % at
+   slow_cold. The bias diode is now 3/32 um, which holds that node at
+   0.23 V. Along the noise against settling line the minimum is flat: at
+   0.07 % settling the frozen copy error stays within 2 % of 0.094 % for M1
+   widths of 1.5 to 2.5 um.
+
+The SI benches had no wire on N
+   The column puts an estimated 10 fF on N, and the SI benches had none. With
+   it, a size that had read 0.067 % settling read 0.0996 %. With the load on
+   the cell's side of the copy ammeter, si_copy read -0.25 to -0.30 % for
+   every size, because N follows INT and its wire's charging current was
+   counted as copy; in the column that wire is part of C_INT. The benches now
+   carry the wire on the toggle's side, and the cell was re-sized with it.
+
+A half-size gate-switch dummy overcorrects
+   With a 0.4 um switch, a 0.2 um dummy gave -0.208 % of copy error at
+   slow_cold against -0.169 % with the 0.15 um one, because the sampling
+   loop takes back most of the switch's charge while the switch opens. A
+   0.3 um switch with an exactly half-size dummy gave -0.177 % at slow_cold
+   and -0.191 % at fast_hot. The switch is now 0.5 um with the minimum dummy.
+
+Droop from the switch well
+   Two attempts at the droop were recorded at fast_hot. A smaller drain
+   diffusion on the gate gave -0.044 to -0.059 %, no help. Holding the well
+   of both switches at a replica of the gate level (a diode of M1's length
+   fed by 0.3 uA, held by an 8x8 um MIM) gave -0.002 %, so the switches'
+   junctions see almost no reverse bias.
+
 Toggle and comparator
 ---------------------
 
@@ -88,6 +123,33 @@ Loops closed inside blocks
    The auto-zero loops and the VTL replica close on nodes inside their
    blocks, so no bench could break them. Each loop now has a break-port pair
    that the column joins.
+
+The drawn comparator missed its delay
+   Extracted, the first-cut comparator took 22.8, 41.2 and 6.1 ns at typical,
+   slow_cold and fast_hot on the 0.39 mV-per-clock ramp, against 8.4, 17.6
+   and -0.2 ns on the schematic. With no wiring capacitance at all it took
+   5.2 ns at typical, and 0.65 fF from vx to Y2 alone added 10.6 ns. Moving
+   the AZ, Y2 and Y1 risers apart brought typical to 22.6 ns. A larger Cc
+   did not help (9x9 um gave 23.5 ns against 23.45 ns at 7x7), because Y1's
+   load grows as fast as vx's disturbances shrink, and neither did a larger
+   second stage or a higher NOR trip. Most of the delay is how slowly Y1
+   follows the ramp, and only more current in the first inverter shortened
+   it: at 0.8/1.05 um and L = 1 um it draws 6.6 uA instead of 3.1 uA, and the
+   VTL replica follows it. A VSS shield on Metal4 between vx and the Y2 risers,
+   a T-switch on the second stage's auto-zero and a thick-oxide dummy on vx
+   bring it to 2.1, 17.3 and -14.8 ns extracted. The column's power rose from
+   13.9 to 22.6 uW with it.
+
+Trip point below its range at the fast, hot, low-supply crossing
+   With ff devices at 85 C and 1.14 V, V_M was 414.9 mV against 420 mV. The
+   wider PMOS of the new first inverter and replica lifts V_M by about 20 mV,
+   to 441 mV there.
+
+The comparator bench lost its delay at fast_hot
+   The bench took the delay from the time INT crossed V_M, but at fast_hot the
+   comparator fired before that, cut N off INT, and INT never reached V_M; the
+   bench printed 10242 ns. It now takes INT's level when CMP falls and extends
+   INT's slope back to V_M.
 
 Column and benches
 ------------------
@@ -221,4 +283,13 @@ Timestep too small at the comparator's fall
    default gmin and a 1e12 Ohm shunt passed that case. The code benches now
    run at the configuration's reltol of 1e-4 with the default gmin, and
    every run of the sweep in the crossings record finishes.
+
+The whole circuit stopped at a row change at fast_hot
+   At the reltol of 1e-4 the whole-circuit bench stopped at fast_hot with
+   "timestep too small" at 80.895 us, on the output of the row-select
+   buffer, 10 ns after the clock edge that ends row 1. Each kit buffer drove
+   the select gates of two pixels alone, with an edge of tens of ps. A row
+   line in the array carries the select gates of every column, so each
+   buffer (now a buf_4) drives an estimated row line of 2 mm of Metal2 with
+   100 select gates (800 Ohm, 1 pF), and the run finishes at every corner.
 
