@@ -221,8 +221,12 @@ otherwise, and the crossings and sweeps named here are recorded in
      - margin
      - The held copy of INT hangs from VTL through 10 kOhm lifted by a
        10 uA bench current, with an equal sink on VTL, and every PWL and DC
-       control drive in the benches has a source resistance.
-     - ``comparator``
+       control drive in the benches has a source resistance. The block
+       benches of the comparator, the toggle (``steer``) and the P cliff
+       still feed N, and the first two also P, from bench current sources
+       in place of the SI cell and the cascode; the code and whole-circuit
+       benches use the real blocks.
+     - ``comparator``, ``steer``, ``pcliff``
    * - 23
      - The photocurrent source sat inside the pixel subcircuit.
      - margin
