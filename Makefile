@@ -9,7 +9,7 @@ IVERILOG_FLAGS := -g2012
 BENCHES := codes si_copy si_settle si_hold colmatch power loops startup noise top \
            pixel pixel_hold cascode comparator pcliff
 
-.PHONY: all rtl logic lint test run sweep crossings mismatch $(BENCHES) clean
+.PHONY: all rtl logic lint test run sweep sweep-slow_cold sweep-fast_hot crossings mismatch $(BENCHES) clean
 
 all: rtl
 
@@ -49,14 +49,14 @@ SWEEP_SETS := 103.1,128.1,153.1,178.1 111.3,136.3,161.3,186.3 119.7,144.7,169.7,
 
 # twelve currents over the range at both extreme corners, and a case that tells
 # the first row after power-up from the low end of the range
-sweep: rtl
-	@for corner in slow_cold fast_hot; do \
-	  for set in $(SWEEP_SETS); do \
-	    set -- $$(echo $$set | tr , ' '); \
-	    signoff sim $(CONFIG) codes --corner $$corner -j 1 \
-	      --at i0=$$1 --at i1=$$2 --at i2=$$3 --at i3=$$4 \
-	      --out $(RECORDS)/sweep/$$corner-$$1 || exit 1; \
-	  done; \
+sweep: sweep-slow_cold sweep-fast_hot
+
+sweep-%: rtl
+	@for set in $(SWEEP_SETS); do \
+	  set -- $$(echo $$set | tr , ' '); \
+	  signoff sim $(CONFIG) codes --corner $* -j 1 \
+	    --at i0=$$1 --at i1=$$2 --at i2=$$3 --at i3=$$4 \
+	    --out $(RECORDS)/sweep/$*-$$1 || exit 1; \
 	done
 
 # each block's shortest bench at the crossings of the specification's ranges
