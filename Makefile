@@ -9,7 +9,7 @@ IVERILOG_FLAGS := -g2012
 BENCHES := codes si_copy si_settle si_hold colmatch power loops startup noise top \
            pixel pixel_hold cascode comparator pcliff
 
-.PHONY: all rtl logic lint test run sweep sweep-slow_cold sweep-fast_hot crossings mismatch $(BENCHES) clean
+.PHONY: all rtl logic lint test run sweep crossings mismatch $(BENCHES) clean
 
 all: rtl
 
