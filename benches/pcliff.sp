@@ -11,6 +11,12 @@ Vfix fix_src 0 pwl(0 0 {tfix} 0 {tfix+tedge} {vdd} {tfc} {vdd} {tfc+tedge} 0)
 Raz az_src az_in 1k
 Rfix fix_src fix_in 1k
 Rtest vdd test_in 1k
+* estimated wire of each control line from the logic to its buffer; with the
+* source resistance alone the buffer input was a 2 ps node, and the comparator
+* bench stopped at ff, 85 C and 1.14 V with "timestep too small" there
+Cw_az_in az_in 0 10f
+Cw_fix_in fix_in 0 10f
+Cw_test_in test_in 0 10f
 Xbaz az az_in vdd 0 sg13g2_buf_1
 Xbfix fix fix_in vdd 0 sg13g2_buf_1
 Xbtest test test_in vdd 0 sg13g2_buf_1

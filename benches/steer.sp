@@ -16,6 +16,13 @@ Raz az_src az_in 1k
 Rstb stb_src stb_in 1k
 Rpst pst_src pst_in 1k
 Rnst nst_src nst_in 1k
+* estimated wire of each control line from the logic to its buffer; with the
+* source resistance alone the buffer input was a 2 ps node, and the comparator
+* bench stopped at ff, 85 C and 1.14 V with "timestep too small" there
+Cw_az_in az_in 0 10f
+Cw_stb_in stb_in 0 10f
+Cw_pst_in pst_in 0 10f
+Cw_nst_in nst_in 0 10f
 Xbaz az az_in vdd 0 sg13g2_buf_1
 Xbstb stb stb_in vdd 0 sg13g2_buf_1
 Xbpst pst pst_in vdd 0 sg13g2_buf_1

@@ -151,6 +151,38 @@ The comparator bench lost its delay at fast_hot
    bench printed 10242 ns. It now takes INT's level when CMP falls and extends
    INT's slope back to V_M.
 
+Layout
+------
+
+The SI cell's delay chain slowed the sample
+   Drawn first with the chain's stages in rows, the SI cell settled to
+   0.145 % at slow_cold extracted, and to 0.092 % at its final sizes, against
+   0.067 % on the schematic. The chain's nodes carried 9 to 29 fF of wiring,
+   so the sample switch stayed on 80 ns after the hand-over instead of 49 ns.
+   The outgoing neighbour then drew from IREF for longer, the gate dipped
+   14 mV instead of 10 mV, and that dip settles with a time constant of about
+   0.7 us. Removing the chain's wiring from the extracted netlist alone gave
+   0.068 %. The chain's stages now stand upright, each NMOS under its PMOS
+   with short Metal1 strips, which leaves 1 to 3 fF a node and 0.072 %.
+
+The drawn SI cell's copy read 0.34 % low
+   Extracted, si_copy at typical read -0.337 % against -0.035 % on the
+   schematic, and the SI cell's layout alone caused it. Each 0.1 fF between
+   the gate and the dummy's gate moves the copy by about -0.2 %, and each fF
+   from the gate to N or NF by about -0.34 %. Moving the N riser away took
+   the gate's coupling to N to zero but raised it to the dummy's gate
+   (-0.318 %). A VSS shield on Metal4 beside the gate riser (-0.234 %) and
+   the dummy placed beside the switch's gate contact (0.031 fF) bring it to
+   -0.084 %. A later edit near the switches can undo this, so si_copy is
+   rerun after any change there.
+
+DRC traps met while drawing
+   Minimum metal areas, a Via3 end cap, and shapes off the 5 nm grid, which
+   every script now snaps to. pSD spacing between two comparator PMOS and
+   ThickGateOx spacing around the SI cell's switches. Two n-wells joined in
+   the SI cell, which left a notch in the generated buried layer (NBL.b); they
+   now stand 0.69 um apart.
+
 Column and benches
 ------------------
 
