@@ -45,11 +45,11 @@ The circuit follows the column architecture of "A Locally-Adaptive Imager"
 
 | Block | File | Contents |
 |---|---|---|
-| pixel | `spice/pixel.sp` | five thick-oxide PMOS (reset, shutter, anti-blooming, transconductor, row select), p+/n-well photodiode, 255 fF storage MIM |
+| pixel | `spice/pixel.sp` | five thick-oxide PMOS (reset, shutter, anti-blooming, transconductor, row select), p+/n-well photodiode with its node out as PD for the photocurrent, 255 fF storage MIM |
 | col_cascode | `spice/col_cascode.sp` | two lv PMOS cascodes with their own bias branches, thick-oxide test-current switch |
-| si_cell | `spice/si_cell.sp` | sg13_hv_nmos memory transistor with cascode and C_G, hv PMOS gate switch and dummy, sample switch with a 50 ns local delay, BUSY out |
-| toggle | `spice/toggle.sp` | steering of P and N (N has a third state while BUSY), VTL replica, C_INT |
-| comparator | `spice/comparator.sp` | auto-zeroed first inverter with a T-switch on INT, STROBE clamp, AC-coupled auto-zeroed second stage, output with a hold during reset |
+| si_cell | `spice/si_cell.sp`, `layout/si_cell.py` | sg13_hv_nmos memory transistor (2/20 um) with cascode and C_G (18.6 x 16.5 um MIM), hv PMOS gate switch and dummy whose well follows a replica of the gate level, sample switch with a 50 ns local delay, BUSY out |
+| toggle | `spice/toggle.sp`, `layout/toggle.py` | steering of P and N (N has a third state while BUSY), VTL replica, C_INT as four MIM quarters side by side |
+| comparator | `spice/comparator.sp`, `layout/comparator.py` | auto-zeroed first inverter with a T-switch on INT, STROBE clamp, AC-coupled second stage auto-zeroed through a T-switch, output with a hold during reset |
 | column | `spice/column.sp` | joins the blocks, with a kit `sg13g2_buf_1` on every control input |
 | control | `rtl/` | SI sample sequencing, shared counter, each column's gated synchroniser and code register |
 
@@ -82,62 +82,118 @@ samples every SI cell three times: the first sample from a cold gate only
 slews C_G. The parking cell samples whenever no column cell
 does, and SAMPLE moves from one cell to the next on a single clock edge.
 
+## Layout
+
+The SI cell, the toggle with C_INT and the comparator are drawn by one
+KLayout script each (`layout/`), from the kit's PCells, in a 20 um column.
+C_INT's four quarters stand side by side, the comparator's first inverter
+and the VTL replica are mirrored against each other across the rail they
+share, and M1 and C_G sit away from the switching nets. `make gds` writes
+the layouts to `build/gds/`. Each block has its own analog configuration
+(`signoff/si_cell.toml`, `signoff/toggle.toml`, `signoff/comparator.toml`)
+with DRC, LVS and one row of its own, and the main configuration simulates
+all three as extracted.
+
+| Block | Width (um) | Height (um) | MIM (um2) | Analog configuration |
+|---|---|---|---|---|
+| si_cell | 20.0 | 134.4 | 435 | DRC clean, LVS match, si_settling 0.072 % at slow_cold |
+| toggle with C_INT | 20.0 | 280.5 | 4,256 | DRC clean, LVS match, steering injection 0.12 LSB at slow_cold |
+| comparator | 19.1 | 44.2 | 49 | DRC clean, LVS match, delay 17.3 ns at slow_cold |
+
+The column pitch is 20 um and the drawn core is 459 um tall, more than the
+300 um first planned, because C_INT alone takes 229 um and no device sits
+under a plate. The figures are from the CI run named under Results (the
+`width_um` rows and the recorded heights of each block's configuration).
+
+![The drawn core: SI cell at the bottom, toggle with C_INT, comparator at the top](doc/plots/core.png)
+
+The picture is made by `make plots` (`layout/core_plot.py`).
+
 ## Results
 
 The table below is the one that `signoff run signoff/dualslope.toml` wrote in
-the CI run (`.ci/run`) on a clean clone of commit 512ea5f, which took 39
-minutes on 8 cores. Every figure comes from the schematic, because no block
-is drawn yet. *Where* names the corner of the worst value, and the mismatch
-rows are the sigma of 30 fixed-seed samples at typical. Rows that are not
-measured or missed stand in `signoff/pending` with their reasons: the model,
-agreement and flow rows have no bench yet, the whole circuit at slow_cold did
-not finish within its 30 minutes, and SI droop and pixel retention missed
-after three attempts each.
+the CI run (`.ci/run`) on a clean clone of commit 51581a9, with an empty
+HOME and a copy of the shared documents beside it. *Where* names the corner
+of the worst value, and the mismatch rows are the sigma of 30 fixed-seed
+samples at typical. In every transistor row the SI cell, the toggle with
+C_INT and the comparator are their netlists extracted from the layout, and
+the pixel, the column cascode and the kit's cells are schematics; signoff
+calls such a mixed run "on the schematic", so the last column says which it
+is. The logic rows are RTL in Icarus. The rows that are not built or missed
+stand in `signoff/pending` with their reasons: the model, agreement and flow
+rows have no bench yet, and pixel retention missed after three attempts. The
+planted faults were caught: the unrouted BUSY in the column at every corner
+(code error 127 LSB at 150 nA), the missing synchroniser preset (10
+failures), and the missing via under Y1 in the comparator's LVS.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Code error at 110 nA | at least -3, at most 3 | -1.6 | LSB | fast_hot | -1.6 | -0.6 | met on the schematic |
-| Code error at 150 nA | at least -3, at most 3 | 0 | LSB | typical | 0 | 0 | met on the schematic |
-| Code error at 190 nA | at least -3, at most 3 | -0.4 | LSB | typical | -0.4 | -0.4 | met on the schematic |
-| Integrating swing at 200 nA | at most 120 | 109.49 | mV | fast_hot | 89.836 | 109.49 | met on the schematic |
-| Sigma of copied-reference error | at most 0.15 | 0.0081745 | % | typical, sigma of 30 samples | 0.0081745 | 0.0081745 | met on the schematic |
-| Column-to-column code sigma at 150 nA | at most 0.6 | 0.099298 | LSB | typical, sigma of 30 samples | 0.099298 | 0.099298 | met on the schematic |
-| Column-to-column code sigma at 150 nA (stretch) | at most 0.4 | 0.099298 | LSB | typical, sigma of 30 samples | 0.099298 | 0.099298 | met on the schematic (stretch) |
-| SI cell settling error at the end of the 4 us sample phase | at most 0.1 | 0.037051 | % | slow_cold | 0.037051 | 0.037051 | met on the schematic |
-| INL over the full ramp (model) | at most 1 |  | LSB |  |  |  | not measured |
-| Code steps that fall as the pixel current rises, over the full ramp (model) | at most 0 |  |  |  |  |  | not measured |
-| Column power | at most 25 | 13.759 | uW | typical | 13.759 | 13.759 | met on the schematic |
-| Model against transistor codes | at most 1 |  | LSB |  |  |  | not measured |
-| Input-referred column noise, estimated from .noise | at most 0.7 | 0.052627 | LSB | fast_hot | 0.047076 | 0.052627 | met on the schematic (stretch) |
-| Whole circuit, worst code error against the measured pixel current | at most 3 | 0.34406 | LSB | typical | 0.34406 | 0.34406 | met on the schematic |
-| Whole circuit, worst code error against the measured pixel current | at most 3 |  | LSB |  |  |  | not measured |
-| Smallest phase margin of the feedback loops | at least 60 | 89.706 | deg | fast_hot | 89.706 | 91.007 | met on the schematic |
-| Bias start-up after the supply ramp | at most 20 | 1.11 | us | slow_cold | 1.07 | 1.11 | met on the schematic |
-| Self-checking bench failures | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Unknown outputs after reset | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Routing and DRC violations of the control | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the control | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the control | at least 0 |  | ns |  |  |  | not measured |
-| SI copy error after a hand-over, delivered into the toggle | at least -0.2, at most 0.2 | -0.12749 | % | slow_cold | -0.12749 | -0.10642 | met on the schematic |
-| SI copy droop over a 2 ms hold | at least -0.05, at most 0.05 | -0.060425 | % | fast_hot | -0.060425 | -0.060425 | missed on the schematic |
-| Pixel current change over a 2.5 ms frame readout, within one LSB | at least -0.39, at most 0.39 | 0.6793 | nA | fast_hot | 0.6793 | 0.6793 | missed on the schematic |
-| Row select drop at 200 nA | at most 50 | 38.185 | mV | slow_cold | 17.468 | 38.185 | met on the schematic |
-| Leakage of 127 deselected rows into the column line | at most 0.3 | 0.19121 | nA | fast_hot | 4.9034e-05 | 0.19121 | met on the schematic |
-| Output resistance of the column double cascode | at least 10 | 54.753 | GOhm | fast_hot | 54.753 | 365.67 | met on the schematic |
-| Pixel current change over the 120 mV swing of P | at most 0.05 | 0.0010957 | % | fast_hot | 0.00016517 | 0.0010957 | met on the schematic |
-| Comparator trip point V_M, for the headroom of P and N | at least 420, at most 550 | 452.5 | mV | slow_cold | 452.5 | 458.1 | met on the schematic |
-| Comparator delay on the 0.39 mV-per-clock ramp | at least -25, at most 25 | 21.11 | ns | slow_cold | -0.13 | 21.11 | met on the schematic |
-| Current that INT loses with the first stage held low, a quarter of an LSB | at most 100 | 46.366 | pA | fast_hot | 1.3955 | 46.366 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Code error at 110 nA | at least -3, at most 3 | -0.6 | LSB | typical | -0.6 | 0.4 | met on the schematic | core extracted |
+| Code error at 150 nA | at least -3, at most 3 | -1 | LSB | typical | -1 | 0 | met on the schematic | core extracted |
+| Code error at 190 nA | at least -3, at most 3 | -2.4 | LSB | fast_hot | -2.4 | -0.4 | met on the schematic | core extracted |
+| Integrating swing at 200 nA | at most 120 | 109.37 | mV | fast_hot | 89.841 | 109.37 | met on the schematic | core extracted |
+| Sigma of copied-reference error | at most 0.15 | 0.0074724 | % | typical, sigma of 30 samples | 0.0074724 | 0.0074724 | met on the schematic | core extracted |
+| Column-to-column code sigma at 150 nA | at most 0.6 | 0.11014 | LSB | typical, sigma of 30 samples | 0.11014 | 0.11014 | met on the schematic | core extracted |
+| Column-to-column code sigma at 150 nA (stretch) | at most 0.4 | 0.11014 | LSB | typical, sigma of 30 samples | 0.11014 | 0.11014 | met on the schematic (stretch) | core extracted |
+| SI cell settling error at the end of the 4 us sample phase | at most 0.1 | 0.072442 | % | slow_cold | 0.072442 | 0.072442 | met on the schematic | core extracted |
+| INL over the full ramp (model) | at most 1 |  | LSB |  |  |  | not measured | not built |
+| Code steps that fall as the pixel current rises, over the full ramp (model) | at most 0 |  |  |  |  |  | not measured | not built |
+| Column power | at most 25 | 22.564 | uW | typical | 22.564 | 22.564 | met on the schematic | core extracted |
+| Model against transistor codes | at most 1 |  | LSB |  |  |  | not measured | not built |
+| Input-referred column noise, estimated from .noise | at most 0.7 | 0.38773 | LSB | fast_hot | 0.33871 | 0.38773 | met on the schematic (stretch) | core extracted |
+| Whole circuit, worst code error against the measured pixel current | at most 3 | 0.96589 | LSB | typical | 0.96589 | 0.96589 | met on the schematic | core extracted |
+| Whole circuit, worst code error against the measured pixel current | at most 3 | 2.325 | LSB | fast_hot | 0.57485 | 2.325 | met on the schematic | core extracted |
+| Smallest phase margin of the feedback loops | at least 60 | 79.951 | deg | typical | 79.951 | 86.186 | met on the schematic | core extracted |
+| Bias start-up after the supply ramp | at most 20 | 1.709 | us | slow_cold | 1.4262 | 1.709 | met on the schematic | core extracted |
+| Self-checking bench failures | at most 0 | 0 |  | typical | 0 | 0 | met (RTL) | RTL |
+| Unknown outputs after reset | at most 0 | 0 |  | typical | 0 | 0 | met (RTL) | RTL |
+| Routing and DRC violations of the control | at most 0 |  |  |  |  |  | not measured | not built |
+| Worst setup slack of the control | at least 0 |  | ns |  |  |  | not measured | not built |
+| Worst hold slack of the control | at least 0 |  | ns |  |  |  | not measured | not built |
+| SI copy error after a hand-over, delivered into the toggle | at least -0.2, at most 0.2 | -0.13752 | % | slow_cold | -0.13752 | -0.05362 | met on the schematic | core extracted |
+| SI copy droop over a 2 ms hold | at least -0.05, at most 0.05 | -0.0077923 | % | fast_hot | -0.0077923 | -0.0077923 | met on the schematic | core extracted |
+| Pixel current change over a 2.5 ms frame readout, within one LSB | at least -0.39, at most 0.39 | 0.6793 | nA | fast_hot | 0.6793 | 0.6793 | missed on the schematic | schematic |
+| Row select drop at 200 nA | at most 50 | 38.185 | mV | slow_cold | 17.468 | 38.185 | met on the schematic | schematic |
+| Leakage of 127 deselected rows into the column line | at most 0.3 | 0.19121 | nA | fast_hot | 4.9034e-05 | 0.19121 | met on the schematic | schematic |
+| Output resistance of the column double cascode | at least 10 | 54.752 | GOhm | fast_hot | 54.752 | 365.63 | met on the schematic | schematic |
+| Pixel current change over the 120 mV swing of P | at most 0.05 | 0.0010957 | % | fast_hot | 0.00016519 | 0.0010957 | met on the schematic | schematic |
+| Margin from INT's peak at 200 nA up to the level where P's current into INT has fallen by 0.05 %, 3 sigma of the switch's threshold | at least 45 | 85.279 | mV | slow_cold | 85.279 | 302.93 | met on the schematic | core extracted |
+| Comparator trip point V_M, for the headroom of P and N | at least 420, at most 550 | 471.52 | mV | slow_cold | 471.52 | 487.57 | met on the schematic | core extracted |
+| Comparator delay on the 0.39 mV-per-clock ramp | at least -25, at most 25 | 17.369 | ns | slow_cold | -14.808 | 17.369 | met on the schematic | core extracted |
+| Current that INT loses with the first stage held low, a quarter of an LSB | at most 100 | 46.497 | pA | fast_hot | 1.2954 | 46.497 | met on the schematic | core extracted |
 
-The whole-circuit bench of that run (`top`, typical, schematic) converted
-these pixel currents, measured on each column line over its fixed time:
+The whole-circuit bench of that run (`top`, typical) converted these pixel
+currents, measured on each column line over its fixed time:
 
 | Column | Row | Pixel current (nA) | Code | Error (LSB) |
 |---|---|---|---|---|
-| 0 | 0 | 152.0 | 133 | -0.21 |
-| 0 | 1 | 102.8 | 7 | -0.16 |
-| 1 | 0 | 112.4 | 32 | +0.34 |
-| 1 | 1 | 134.7 | 89 | +0.26 |
+| 0 | 0 | 167.2 | 171 | -0.93 |
+| 0 | 1 | 114.4 | 36 | -0.97 |
+| 1 | 0 | 124.7 | 63 | -0.28 |
+| 1 | 1 | 148.7 | 124 | -0.55 |
+
+At fast_hot the codes run up to 2.4 LSB low at 190 nA, the thinnest margin
+of the binding rows; the sweep in "Corners, crossings and mismatch" shows it
+growing with the current there.
+
+The whole CI run took 16.4 minutes on 8 cores, of which sign-off took 14.7.
+Its simulations, DRC and LVS used 84.5 core-minutes of CPU (5,036 s user and
+33 s system). On a 2-core machine that comes to about 45 minutes, an
+estimate from these figures that was not run, inside CI's 120-minute limit.
+
+## Notes for arrays
+
+- The core holds 4,740 um2 of MIM in a column (C_INT 4,256, C_G 307, the
+  two well and bias holds 128, the comparator's coupling 49), and the 128
+  pixels of a column another 21,760 um2. The kit's recommended total MIM
+  area per chip (rule MIM.gR, 174,800 um2) is therefore reached at about 7
+  columns.
+- The pixel current follows VDDPIX: at 193 nA it moves 0.18 nA (0.45 LSB)
+  for 10 mV of VDDPIX above VDD, with VRST made from VDDPIX as in the
+  benches (`signoff sim signoff/dualslope.toml pixel --corner typical
+  --at vddpix=1.19,1.2,1.21`, schematic, on the pixel of commit 6af094f).
+- One IREF line serves at most 103 columns, because every cell is sampled
+  again within 2 ms.
 
 ## Running it
 
@@ -151,7 +207,16 @@ make test    # the tests of the project's own measurements and scripts
 ```
 
 `make codes CORNER=slow_cold` runs one bench at one corner; every bench has
-such a target. `make logic` runs the control's self-checking benches.
+such a target. `make logic` runs the control's self-checking benches, and
+`make gds` and `make plots` draw the core and its picture. Three longer
+records run outside CI, and their results are in "Corners, crossings and
+mismatch" in `doc/`:
+
+```
+make -j 2 sweep  # twelve currents over the range at slow_cold and fast_hot
+make crossings   # each block's shortest bench at the crossings of the ranges
+make mismatch    # colmatch and si_copy with 30 samples at slow_cold and fast_hot
+```
 
 ## Sign-off
 
@@ -162,11 +227,13 @@ its rows name, and holds each figure to the specification's limits
 line `SIGNOFF PASS` is signed off. While rows stay open the verdict is
 `SIGNOFF OPEN`, and every open item is listed with its reason in
 `signoff/pending`, which CI prints. CI (`.ci/run`) installs what it uses,
-builds the control, runs the tests and then `signoff run` on each
-configuration.
+builds the control and the layouts, runs the tests and then `signoff run`
+on each configuration: `signoff/dualslope.toml` for the whole specification,
+and one analog configuration for each drawn block.
 
 ## Documents
 
-The design review of the plan, a row per finding with the run that covers
-it, and the notes on design failures met so far, each with its cause and
-fix, are in `doc/`.
+The design review of the plan and of the first cut, a row per finding with
+the run that covers it, the notes on design failures met so far, each with
+its cause and fix, and the records of the sweep, the crossings and mismatch
+at the extreme corners are in `doc/`.
