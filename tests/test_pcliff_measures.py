@@ -40,8 +40,8 @@ def test_a_rise_is_no_cliff_and_a_flat_curve_ends_at_the_sweep():
 
 
 def test_a_sag_below_v_m_is_not_the_cliff():
-    # a step below V_M, then the real sag above 0.6 V
-    current = "200n*(1 + 0.01*(v(int2) < 0.4) - 0.1*max(v(int2)-0.6, 0))"
+    # 1 % less current below 0.4 V, under V_M, then the real sag above 0.6 V
+    current = "200n*(1 - 0.01*(v(int2) < 0.4) - 0.1*max(v(int2)-0.6, 0))"
     figures, _ = run("pcliff.sp", pcliff_stand_in(current))
     assert figures["cliff_mv"] == pytest.approx(606.0, abs=1.01)
 
