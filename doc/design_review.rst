@@ -166,8 +166,10 @@ otherwise, and the crossings and sweeps named here are recorded in
        holds that level at least 45 mV (3 sigma of the switch's threshold)
        above INT's peak at 200 nA. The first-cut size gave 71 mV in this
        bench at slow_cold (the reviewers' own deck had placed the cliff
-       lower); the new size gives 104 mV at slow_cold and 84 mV with ss
-       devices and bcs MIM.
+       lower). The new size gave 104 mV at slow_cold; after V_M was
+       re-centred about 20 mV higher for the comparator, it gives 85 mV at
+       slow_cold (CI run of 4a87d31, core extracted) and 66 mV with ss
+       devices and bcs MIM (crossings record).
      - ``pcliff`` (row ``p_cliff``), at the crossings too
    * - 18
      - The SI copy freezes about 0.1 % of sampling noise at every sample
@@ -180,7 +182,9 @@ otherwise, and the crossings and sweeps named here are recorded in
        noise against settling line (M1 2/20 um, C_G 18.6 x 16.5 um, which
        fits the column). The minimum is flat: at 0.07 % settling the frozen
        copy error stays within 2 % of 0.094 % for M1 widths of 1.5 to
-       2.5 um, so the term falls only from 0.375 to 0.359 LSB at typical.
+       2.5 um, so the term falls only from 0.375 to 0.359 LSB at typical
+       on the schematic. In the CI run of 4a87d31, core extracted, it is
+       0.355 LSB at typical and the total 0.364 (0.388 at fast_hot).
      - ``noise`` (row ``noise``, stretch), ``si_settle``
    * - 19
      - The SI droop row claimed three recorded attempts, and the records
@@ -188,8 +192,8 @@ otherwise, and the crossings and sweeps named here are recorded in
      - margin
      - Both named attempts were made at fast_hot. A smaller drain diffusion
        on the gate gave -0.044 to -0.059 % (no help). The switch well held
-       at a replica of the gate level gave -0.002 %, so the row is met and
-       kept.
+       at a replica of the gate level gave -0.002 % on the schematic and
+       -0.008 % extracted (CI run of 4a87d31), so the row is met and kept.
      - ``si_hold`` (row ``si_droop``)
    * - 20
      - Logic and test checks that cannot fail: a never-resampled cell, a
@@ -213,7 +217,9 @@ otherwise, and the crossings and sweeps named here are recorded in
      - margin
      - ``loops`` breaks the SI loop at the N/NF port pair, and a margin
        that cannot be read prints 0. The SI loop has 86 degrees at every
-       corner.
+       corner in the CI run of 4a87d31 (core extracted), and the smallest
+       margin of all loops is the second auto-zero loop's 80 degrees at
+       typical.
      - ``loops`` (row ``stability``)
    * - 22
      - The comparator bench held INT through an ideal VCVS, and some PWL
