@@ -9,7 +9,7 @@ IVERILOG_FLAGS := -g2012
 BENCHES := codes si_copy si_settle si_hold colmatch power loops startup noise top \
            pixel pixel_hold cascode comparator pcliff
 
-.PHONY: all rtl logic lint test run sweep crossings mismatch $(BENCHES) clean
+.PHONY: all rtl logic lint test run sweep crossings mismatch model-records $(BENCHES) clean
 
 all: rtl
 
@@ -28,12 +28,35 @@ $(BUILD)/rtl/refresh_tb.vvp: tb/refresh_tb.sv tb/control_ports.svh $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog $(IVERILOG_FLAGS) -I tb -o $@ $(filter %.sv,$^)
 
+# the real-number column model under its own self-checking bench
+$(BUILD)/rtl/column_model_tb.vvp: tb/column_model_tb.sv model/column_model.sv
+	@mkdir -p $(dir $@)
+	iverilog $(IVERILOG_FLAGS) -o $@ $^
+
 lint:
 	verilator --lint-only -Wall --top-module converter_control $(RTL)
 
-# self-checking logic benches; prints failures and unknown outputs
-logic: $(BUILD)/rtl/control_tb.vvp $(BUILD)/rtl/refresh_tb.vvp
+# ---- logic benches in Icarus and Verilator, and the OpenROAD flow ----
+
+VERILATOR_FLAGS := --binary --timing --quiet -j 2 -Itb
+
+# self-checking benches of the control in both simulators, and of the column
+# model in Icarus; prints the summed failures and unknown outputs
+logic: $(BUILD)/rtl/control_tb.vvp $(BUILD)/rtl/refresh_tb.vvp $(BUILD)/rtl/column_model_tb.vvp \
+       $(BUILD)/verilator/control_tb/bench $(BUILD)/verilator/refresh_tb/bench
 	@python3 scripts/logic_bench.py $^
+
+$(BUILD)/verilator/%/bench: tb/%.sv tb/control_ports.svh $(RTL)
+	@rm -rf $(dir $@) && mkdir -p $(dir $@)
+	verilator $(VERILATOR_FLAGS) --top-module $* --Mdir $(dir $@) -o bench tb/$*.sv $(RTL) >$(dir $@)build.log 2>&1 \
+	  || { cat $(dir $@)build.log >&2; exit 1; }
+
+# the control through ORFS on sg13g2_stdcell; prints violations and slack
+.PHONY: flow
+flow:
+	@flow/run.sh
+
+# ---- end of logic and flow ----
 
 # one bench at one corner: make codes CORNER=slow_cold
 $(BENCHES): rtl
@@ -66,6 +89,11 @@ crossings: rtl
 	  --corner slow_cold,ff_hot_low,slow_cold_bcs,fast_hot_wcs --samples 0 \
 	  --out $(RECORDS)/crossings
 
+# the model's block runs at both extreme corners, and its codes against the sweep's
+model-records: rtl
+	signoff sim $(CONFIG) model --corner slow_cold,fast_hot --samples 0 -j 2 --out $(RECORDS)/model
+	python3 scripts/model_bench.py compare $(RECORDS)/model $(RECORDS)/sweep
+
 # the matching benches with 30 fixed-seed samples at both extreme corners
 mismatch: rtl
 	signoff sim $(CONFIG) colmatch si_copy --corner slow_cold,fast_hot --samples 30 \
@@ -90,5 +118,10 @@ gds: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 $(BUILD)/gds/%.gds: layout/%.py
 	$(KLAYOUT) -r $<
 
+# The datasheet's plots come from one run of the main configuration, as CI
+# makes it: make plots REPORT=<its run folder>
 plots: gds
 	$(KLAYOUT) -r layout/core_plot.py
+	@test -n "$(REPORT)" || { echo "plots: give REPORT, the run folder of signoff/dualslope.toml" >&2; exit 1; }
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
+	python3 scripts/plots.py $(REPORT)

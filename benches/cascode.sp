@@ -42,14 +42,17 @@ print test_leak_pa i_pix_na
 alter vp dc = 0.47
 ac lin 1 1 1
 let g = abs(real(i(vam)))
+let p_dc = @vp[dc]
 alter vp dc = 0.53
 ac lin 1 1 1
 let g = abs(real(i(vam)))
+let p_dc = @vp[dc]
 alter vp dc = 0.59
 ac lin 1 1 1
 let g = abs(real(i(vam)))
+let p_dc = @vp[dc]
 let rout_gohm = 1 / ac2.g / 1e9
-let delta_i_pct = 100 * 0.12 * (ac1.g + 2 * ac2.g + ac3.g) / 4 / op1.i_pix_na / 1e-9
+let delta_i_pct = 100 * (ac3.p_dc - ac1.p_dc) * (ac1.g + 2 * ac2.g + ac3.g) / 4 / op1.i_pix_na / 1e-9
 print rout_gohm delta_i_pct
 .endc
 .end

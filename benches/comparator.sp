@@ -79,7 +79,7 @@ Xff2 q2 q2_b 0 cmp2 vdd vdd 0 sg13g2_dfrbp_1
 .control
 run
 meas tran vm_v find v(int) at=2.37u
-meas tran t_cmp when v(cmp)=0.6 fall=last
+meas tran t_cmp when v(cmp)=0.6 fall=last from=8.8u
 
 * INT is taken from where it stands when CMP falls back to V_M along its slope over the
 * last 100 ns. A comparator that fires early stops the ramp through its N gate, so INT
@@ -92,7 +92,7 @@ let t_int = t_cmp + (vm_v - v_cmp) / slope
 meas tran leak_a avg i(vleak) from=5u to=8.5u
 let v_m_mv = 1000*vm_v
 let delay_ns = 1e9*(t_cmp - t_int)
-let int_leak_pa = 1e12*leak_a
+let int_leak_pa = 1e12*abs(leak_a)
 print v_m_mv delay_ns int_leak_pa
 .endc
 

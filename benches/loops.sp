@@ -126,34 +126,35 @@ let phase_si = 180/pi*cph(gain_si)
 let last = length(mag_si) - 1
 
 * margins at unity gain
-* A margin is read only where the gain starts above 1 and ends below it.
-* Otherwise it cannot be measured, and it is reported as 0 so that the row fails.
+* A margin is read only where the gain starts above 1 and ends below it, and
+* the loop feeds back negatively at low frequency. Otherwise it cannot be
+* measured, and it is reported as 0 so that the row fails.
 let pm_az1_deg = 0
 let pm_az2_deg = 0
 let pm_vtl_deg = 0
 let pm_si_deg = 0
-if mag_az1[0] > 1 & mag_az1[last] < 1
+if mag_az1[0] > 1 & mag_az1[last] < 1 & real(gain_az1[0]) > 0
   meas ac ugf_az1_hz when mag_az1=1 fall=1
   meas ac phase_az1_deg find phase_az1 at=ugf_az1_hz
   let pm_az1_deg = 180 + phase_az1_deg
 else
   echo "first-stage auto-zero loop never crosses unity gain, margin not measurable"
 end
-if mag_az2[0] > 1 & mag_az2[last] < 1
+if mag_az2[0] > 1 & mag_az2[last] < 1 & real(gain_az2[0]) > 0
   meas ac ugf_az2_hz when mag_az2=1 fall=1
   meas ac phase_az2_deg find phase_az2 at=ugf_az2_hz
   let pm_az2_deg = 180 + phase_az2_deg
 else
   echo "second-stage auto-zero loop never crosses unity gain, margin not measurable"
 end
-if mag_vtl[0] > 1 & mag_vtl[last] < 1
+if mag_vtl[0] > 1 & mag_vtl[last] < 1 & real(gain_vtl[0]) > 0
   meas ac ugf_vtl_hz when mag_vtl=1 fall=1
   meas ac phase_vtl_deg find phase_vtl at=ugf_vtl_hz
   let pm_vtl_deg = 180 + phase_vtl_deg
 else
   echo "VTL replica loop never crosses unity gain, margin not measurable"
 end
-if mag_si[0] > 1 & mag_si[last] < 1
+if mag_si[0] > 1 & mag_si[last] < 1 & real(gain_si[0]) > 0
   meas ac ugf_si_hz when mag_si=1 fall=1
   meas ac phase_si_deg find phase_si at=ugf_si_hz
   let pm_si_deg = 180 + phase_si_deg

@@ -57,7 +57,8 @@ meas tran drop_reset find v(xpix.x) at=1.9u
 meas tran col_reset find v(col) at=1.9u
 meas tran i_bright find i(vsel) at=20.4u
 let i_reset_na = i_sel * 1e9
-let desel_leak_na = leak * 1e9
+* a leak out of the line is as much an error as one into it
+let desel_leak_na = abs(leak) * 1e9
 let i_bright_na = i_bright * 1e9
 print i_reset_na desel_leak_na i_bright_na
 

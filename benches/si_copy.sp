@@ -66,5 +66,12 @@ meas tran t_stop when v(int)=0.47 fall=1
 meas tran i_copy avg i(vam) from=$&t_start to=$&t_stop
 let copy_error_pct = 100*(i_copy - 100e-9)/100e-9
 print copy_error_pct
+
+* the copy's change with INT's level, from the upper and lower halves of the fall
+meas tran t_mid when v(int)=0.53 fall=1
+meas tran i_upper avg i(vam) from=$&t_start to=$&t_mid
+meas tran i_lower avg i(vam) from=$&t_mid to=$&t_stop
+let copy_slope_pct_per_v = 100*(i_upper - i_lower)/i_copy/0.06
+print copy_slope_pct_per_v
 .endc
 .end

@@ -325,3 +325,58 @@ The whole circuit stopped at a row change at fast_hot
    buffer (now a buf_4) drives an estimated row line of 2 mm of Metal2 with
    100 select gates (800 Ohm, 1 pF), and the run finishes at every corner.
 
+
+Model, control flow and measures
+--------------------------------
+
+The agreement bench read codes of 0 and still ran
+   The first agreement run composed the codes deck without the
+   project's own includes, so the co-simulation's ``$ROOT`` stayed unset in
+   the control's file. Icarus printed "Unable to open input file", the
+   column converted with no control, and every code read 0. ngspice still
+   exited 0. The bench now writes the project's includes into the deck with
+   ``$ROOT`` set, and a run whose log says that a file could not be opened,
+   or that the co-simulator's ports do not match, fails.
+
+Codes below the range came out as 1 and 2
+   The model first held the comparator delay of its smallest positive
+   overdrive (code 1.5) for currents below 100 nA. With a starved first
+   stage that delay was 38 ns, more than a clock after the control's
+   1 ns, so 98 nA converted to 1 or 2 without the flag, and the model
+   bench failed because its ramp never showed code 0. The ramp bench now
+   carries a sixth copy 2 codes below the range, whose delay counts from
+   the start of the fixed current. At typical it is 16.0 ns (model bench,
+   core extracted), inside a clock with the product's control delay.
+
+Three measures that read a broken run as good
+   Stand-in tests of each bench's own measures found three that printed a
+   passing figure from a broken input. The cascode bench took its 120 mV
+   swing as a constant, so the three small-signal runs could all sit at one
+   point if the swept source was missing; it now reads the swing from the
+   source's levels. The comparator bench took the last fall of CMP over the
+   whole run, so a fall in the auto-zero with none on the ramp gave about
+   -5 ns, inside the row; it now looks only from the start of the fixed
+   current. The loop bench read a margin of 238 degrees from a loop with
+   positive feedback at low frequency; it now reads a margin only where the
+   loop gain is positive there.
+
+Clock tree fanout and the flow's run time
+   In the first flow run (16 columns), the root clock buffer drove 16 loads
+   against the library's fanout limit of 8, because the tree's levels were
+   shorter than the 100 um buffer distance and collapsed onto the root. A
+   branching-point distance of 10 um before the clock tree gives no fanout
+   violation. The 16-column run took 7 minutes on 2 cores, 282 s of it in
+   detailed routing, so the flow now takes 8 columns at 35 % utilisation.
+
+Verilator stopped on a width
+   Verilator refused the control bench's 34-bit concatenation assigned to
+   its 64-bit unknown check. An explicit cast builds in both simulators,
+   and Icarus prints the same lines as before.
+
+The ramp bench stopped at slow_cold
+   With one control line from the bench's sources to the buffers of all six
+   copies, and 200 ps edges, the ramp bench stopped at slow_cold with
+   "timestep too small" on AZ's line 17 ns after AZ fell. With the logic's
+   1 ns edges it still stopped there. Each copy now has its own 1 kOhm and
+   wire estimate before its buffers, as each column has, and the run
+   finishes.

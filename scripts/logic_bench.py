@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Run the control's self-checking benches in Icarus and sum their results."""
+"""Run the control's self-checking benches in Icarus and Verilator and sum their results."""
+import os
 import re
 import subprocess
 import sys
@@ -18,13 +19,24 @@ def parse(text):
     return found
 
 
+def command(image):
+    """Icarus images run under vvp, Verilator's are executables of their own."""
+    if image.endswith(".vvp"):
+        return ["vvp", "-n", image]
+    return [os.path.abspath(image)]
+
+
 def main(images):
     if not images:
         print("logic_bench: no bench given", file=sys.stderr)
         return 2
     totals = dict.fromkeys(FIGURES, 0)
     for image in images:
-        run = subprocess.run(["vvp", "-n", image], capture_output=True, text=True, timeout=600)
+        try:
+            run = subprocess.run(command(image), capture_output=True, text=True, timeout=600)
+        except OSError as error:
+            print(f"logic_bench: {image} does not run: {error}", file=sys.stderr)
+            return 1
         for line in run.stdout.splitlines():
             if line.startswith(("FAIL", "row ")):
                 print(f"{image}: {line}")

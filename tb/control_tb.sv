@@ -85,8 +85,8 @@ module control_tb;
   // unknown outputs, at every clock after that
   always @(negedge clk) begin
     logic [63:0] outputs;
-    outputs = {sample, sample_park, az, strobe, psteer, nsteer, row_select, row,
-               code, overflow, code_valid};
+    outputs = 64'({sample, sample_park, az, strobe, psteer, nsteer, row_select, row,
+                   code, overflow, code_valid});
     if ($isunknown(outputs)) unknown_outputs++;
   end
 

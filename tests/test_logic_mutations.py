@@ -36,14 +36,21 @@ def build_copy(folder, patch=None):
         assert done.returncode == 0, f"{patch.name} does not apply:\n{done.stdout}{done.stderr}"
 
 
-def run_benches(folder, benches):
-    """Build the benches with Icarus, run the logic bench on them and return its output."""
+def build_command(simulator, bench, image, sources):
+    if simulator == "icarus":
+        return ["iverilog", "-g2012", "-I", "tb", "-o", image, f"tb/{bench}.sv", *sources]
+    return ["verilator", "--binary", "--timing", "--quiet", "-j", "2", "-Itb", "--top-module", bench,
+            "--Mdir", str(pathlib.Path(image).parent), "-o", "bench", f"tb/{bench}.sv", *sources]
+
+
+def run_benches(folder, benches, simulator="icarus"):
+    """Build the benches, run the logic bench on them and return its output."""
     images = []
     sources = sorted(str(path.relative_to(folder)) for path in (folder / "rtl").glob("*.sv"))
     for bench in benches:
-        image = f"build/{bench}.vvp"
-        (folder / "build").mkdir(exist_ok=True)
-        done = subprocess.run(["iverilog", "-g2012", "-I", "tb", "-o", image, f"tb/{bench}.sv", *sources],
+        image = f"build/{bench}.vvp" if simulator == "icarus" else f"build/verilator/{bench}/bench"
+        pathlib.Path(folder, image).parent.mkdir(parents=True, exist_ok=True)
+        done = subprocess.run(build_command(simulator, bench, image, sources),
                               cwd=folder, capture_output=True, text=True)
         assert done.returncode == 0, f"{bench} does not build:\n{done.stdout}{done.stderr}"
         images.append(image)
@@ -67,6 +74,15 @@ def test_clean_control_bench_passes(tmp_path):
     build_copy(tmp_path)
     output = run_benches(tmp_path, ("control_tb",))
     assert logic_bench.parse(output) == {"failures": 0, "unknown_outputs": 0}
+
+
+# The deliberate bugs run in Icarus only, to keep the test time low. Verilator
+# has two-state logic, so only Icarus can ever fail the unknown-output check.
+def test_clean_control_bench_passes_in_verilator(tmp_path):
+    build_copy(tmp_path)
+    output = run_benches(tmp_path, ("control_tb",), simulator="verilator")
+    assert logic_bench.parse(output) == {"failures": 0, "unknown_outputs": 0}
+    assert "row 7 column 1" in output
 
 
 @pytest.mark.parametrize("name", sorted(LOGIC_CASES))

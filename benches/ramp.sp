@@ -1,0 +1,119 @@
+* Comparator on the slow ramp at six overdrives, with the cascode, toggle and C_INT
+
+.param tedge=1n
+.csparam vhalf={vdd/2}
+.param taz=2.375u tfix=2.4u tfc=8.8u tstop=15.3u
+
+Vdd vdd 0 {vdd}
+
+* control with the logic's 1 ns edges
+Vaz az_src 0 pwl(0 {vdd} {taz} {vdd} {taz+tedge} 0)
+Vstb stb_src 0 pwl(0 0 {tfix} 0 {tfix+tedge} {vdd} {tfc} {vdd} {tfc+tedge} 0)
+Vpst pst_src 0 pwl(0 0 {tfix} 0 {tfix+tedge} {vdd} {tfc} {vdd} {tfc+tedge} 0)
+Vnst nst_src 0 pwl(0 0 {tfix} 0 {tfix+tedge} {vdd})
+
+* One column's cascode, toggle and comparator with their buffers and wire
+* estimates. The pixel current enters the column line, and N carries an ideal
+* 100 nA, so the copy's own error stays out of these figures; the SI cell's
+* are taken on their own.
+.subckt ramp_copy vdd az_src stb_src pst_src nst_src int cmp ipix=150n
+* Each copy has its own 1 kOhm and wire from the logic to its buffers. With
+* one line to all six, the run stopped at slow_cold with "timestep too small"
+* on that line 17 ns after AZ fell.
+Raz az_src az_in 1k
+Rstb stb_src stb_in 1k
+Rpst pst_src pst_in 1k
+Rnst nst_src nst_in 1k
+Cw_az_in az_in 0 10f
+Cw_stb_in stb_in 0 10f
+Cw_pst_in pst_in 0 10f
+Cw_nst_in nst_in 0 10f
+Xbaz az az_in vdd 0 sg13g2_buf_1
+Xbstb stb stb_in vdd 0 sg13g2_buf_1
+Xbpst pst pst_in vdd 0 sg13g2_buf_1
+Xbnst nst nst_in vdd 0 sg13g2_buf_1
+Xbbusy busy 0 vdd 0 sg13g2_buf_1
+Xbtest test 0 vdd 0 sg13g2_buf_1
+Cw_az az 0 15f
+Cw_stb stb 0 15f
+Cw_pst pst 0 15f
+Cw_nst nst 0 15f
+Cw_cmp cmp 0 10f
+Ipix vdd col {ipix}
+Cw_col col 0 0.3p
+Xcas vdd 0 col p vdd test col_cascode
+Cw_p p 0 10f
+Icopy n 0 100n
+Cn n 0 20f
+Xtog vdd 0 p n int vtl pst nst busy cmp vtl toggle
+Xcmp vdd 0 int vtl az stb cmp y1 y1 y2 y2 comparator
+Xff q q_b 0 cmp vdd vdd 0 sg13g2_dfrbp_1
+.ends ramp_copy
+
+* ideal codes -2 (below the range), 1.5, 8, 64, 160 and 250
+X1 vdd az_src stb_src pst_src nst_src int1 cmp1 ramp_copy ipix=99.2188n
+X2 vdd az_src stb_src pst_src nst_src int2 cmp2 ramp_copy ipix=100.5859n
+X3 vdd az_src stb_src pst_src nst_src int3 cmp3 ramp_copy ipix=103.125n
+X4 vdd az_src stb_src pst_src nst_src int4 cmp4 ramp_copy ipix=125n
+X5 vdd az_src stb_src pst_src nst_src int5 cmp5 ramp_copy ipix=162.5n
+X6 vdd az_src stb_src pst_src nst_src int6 cmp6 ramp_copy ipix=197.6563n
+
+.tran 2n {tstop} 0 5n
+.save v(int1) v(int2) v(int3) v(int4) v(int5) v(int6)
+.save v(cmp1) v(cmp2) v(cmp3) v(cmp4) v(cmp5) v(cmp6)
+
+.control
+run
+let t_fixed = 6.4e-6
+let t_fc = 8.8e-6
+let half = vhalf
+
+* C_INT from the slope of the longest discharge, with the ideal 100 nA
+meas tran v_early find v(int6) at=9.8u
+meas tran v_late find v(int6) at=13.8u
+let slope = (v_early - v_late) / 4e-6
+let c_int_pf = 1e12 * 100e-9 / slope
+
+* For each copy, INT's discharge line is extrapolated back from 10 ns into the
+* fixed current. Its level at the start of the fixed current, against the
+* ideal peak, is INT's offset. The comparator's delay runs to the fall of CMP
+* from the time at which that line meets V_M, or from the start of the fixed
+* current where the line starts below V_M.
+let ipix = vector(6)
+let ipix[0] = 99.2188e-9
+let ipix[1] = 100.5859e-9
+let ipix[2] = 103.125e-9
+let ipix[3] = 125e-9
+let ipix[4] = 162.5e-9
+let ipix[5] = 197.6563e-9
+let k = 1
+while k le 6
+  meas tran vm find v(int$&k) at=2.37u
+  meas tran v_10 find v(int$&k) at=8.81u
+  let v_line = v_10 + slope * 10e-9
+  let overdrive = (ipix[k - 1] - 100e-9) * t_fixed / (1e-12 * c_int_pf)
+  let overdrive_mv_$&k = 1000 * overdrive
+  let offset_mv_$&k = 1000 * (v_line - vm - overdrive)
+  let v_m_mv_$&k = 1000 * vm
+
+  * a copy whose CMP never falls on the ramp prints no delay
+  let t_cmp = -1
+  meas tran t_cmp when v(cmp$&k)=$&half fall=last from=8.8u
+  if t_cmp > 0
+    let t_int = t_fc
+    if v_line > vm
+      let t_int = t_fc + (v_line - vm) / slope
+    end
+    let delay_ns_$&k = 1e9 * (t_cmp - t_int)
+  else
+    echo "copy $&k: CMP never falls on the ramp"
+  end
+  let k = k + 1
+end
+print c_int_pf
+print overdrive_mv_1 overdrive_mv_2 overdrive_mv_3 overdrive_mv_4 overdrive_mv_5 overdrive_mv_6
+print offset_mv_1 offset_mv_2 offset_mv_3 offset_mv_4 offset_mv_5 offset_mv_6
+print delay_ns_1 delay_ns_2 delay_ns_3 delay_ns_4 delay_ns_5 delay_ns_6
+print v_m_mv_1 v_m_mv_2 v_m_mv_3 v_m_mv_4 v_m_mv_5 v_m_mv_6
+.endc
+.end

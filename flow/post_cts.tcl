@@ -1,0 +1,8 @@
+# Repair after the clock tree
+# The SDC is read again so that the port delays count from the built tree.
+set ::clock_tree_built 1
+source $::env(CONTROL_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
