@@ -29,9 +29,9 @@ $(BUILD)/rtl/refresh_tb.vvp: tb/refresh_tb.sv tb/control_ports.svh $(RTL)
 	iverilog $(IVERILOG_FLAGS) -I tb -o $@ $(filter %.sv,$^)
 
 # the real-number column model under its own self-checking bench
-$(BUILD)/rtl/column_model_tb.vvp: tb/column_model_tb.sv model/column_model.sv
+$(BUILD)/rtl/column_model_tb.vvp: tb/column_model_tb.sv tb/model_harness.svh model/column_model.sv
 	@mkdir -p $(dir $@)
-	iverilog $(IVERILOG_FLAGS) -o $@ $^
+	iverilog $(IVERILOG_FLAGS) -I tb -o $@ $(filter %.sv,$^)
 
 lint:
 	verilator --lint-only -Wall --top-module converter_control $(RTL)

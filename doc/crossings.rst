@@ -228,3 +228,78 @@ The copy errors of the samples lay between -0.151 and -0.118 % at slow_cold
 and between -0.066 and -0.034 % at fast_hot. The column codes lay between
 130.57 and 131.12 at slow_cold and between 125.93 and 126.55 at fast_hot.
 Both rows hold with a wide margin, and the stretch row too.
+
+The model against the sweep
+---------------------------
+
+``make model-records`` runs the model bench at slow_cold and at fast_hot
+(its block runs on the extracted core, then the model over the ramp), and
+converts each current of the sweep above with the model. The model takes
+the co-simulation's control delay of 11.2 ns here, as the code bench has
+it, instead of the product's 1 ns. Commit 4e4638b, on the sweep's records
+of commit 4935567, whose circuits and layouts are the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Currents (nA)
+     - Transistor codes
+     - Model codes
+   * - slow_cold
+     - 103.1, 128.1, 153.1, 178.1
+     - 8, 72, 136, 200
+     - 8, 72, 136, 200
+   * - slow_cold
+     - 111.3, 136.3, 161.3, 186.3
+     - 29, 93, 157, 221
+     - 29, 93, 157, 221
+   * - slow_cold
+     - 119.7, 144.7, 169.7, 194.7
+     - 51, 115, 178, 242
+     - 51, 115, 178, 242
+   * - slow_cold
+     - 150, 110, 110, 150
+     - 128, 26, 26, 128
+     - 128, 26, 26, 128
+   * - fast_hot
+     - 103.1, 128.1, 153.1, 178.1
+     - 7, 71, 134, 198
+     - 7, 70, 134, 198
+   * - fast_hot
+     - 111.3, 136.3, 161.3, 186.3
+     - 28, 92, 155, 219
+     - 28, 91, 155, 219
+   * - fast_hot
+     - 119.7, 144.7, 169.7, 194.7
+     - 49, 113, 177, 240
+     - 49, 113, 176, 240
+   * - fast_hot
+     - 150, 110, 110, 150
+     - 127, 25, 25, 127
+     - 126, 24, 24, 126
+
+All 16 codes agree at slow_cold. At fast_hot 10 agree and 6 are one count
+low in the model, so the model sits a fraction of a count below the
+transistors there. Its INL over the ramp, with the product's control delay,
+is 0.42 LSB at slow_cold and 0.71 LSB at fast_hot, and no step falls.
+
+The model traces the gain error that the sweep showed at fast_hot. The ramp
+block run gives INT's offset against its ideal peak at six overdrives. It
+grows from -0.34 mV two codes below the range to -0.85 mV at code 250 at
+fast_hot (-0.26 to -0.59 mV at slow_cold), so the pixel's charge falls
+short by about 0.48 % of the peak at fast_hot and 0.37 % at slow_cold. It
+costs about 1.2 LSB over the range at fast_hot. A capacitance of about
+26 fF on P, which follows INT up through the fixed time, would take that
+share of the charge from the pixel current. P carries its 10 fF wire
+estimate, the cascode's drain and the steering switches, so we take that to
+be the cause, but no run has checked it on its own. On the same
+runs the comparator fires 11 to 13 ns early on the ramp at fast_hot and 20
+to 21 ns late at slow_cold.
+
+Below the range the comparator's first decision after STROBE falls takes
+26 ns at slow_cold (11 ns at fast_hot, 16 ns at typical). With the product's
+1 ns of control delay that is more than a clock at slow_cold, so the model
+converts a current just below 100 nA to code 1 without the flag there,
+where 0 with the flag is wanted. The model's ramp starts at code 1 at
+slow_cold for that reason (its first transition is to code 2).

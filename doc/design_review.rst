@@ -290,3 +290,33 @@ otherwise, and the crossings and sweeps named here are recorded in
        column's SI cell, so the IREF line floated in its turns. The bench
        now has it, and the first row reads as the later ones.
      - ``make sweep`` (the order 150, 110, 110, 150 nA)
+
+
+Found with the model
+--------------------
+
+The model's block runs at the extreme corners showed one case that no
+reviewer had raised. Its figures are from ``make model-records`` at commit
+4e4638b, with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - At slow_cold a current just below 100 nA converts to code 1 without
+       the overflow flag. The comparator's first decision after STROBE
+       falls, with INT below V_M, takes 26 ns there, and with the logic's
+       1 ns it lands after the first synchroniser edge.
+     - margin
+     - None yet. In-range codes are right, because the same delay offsets
+       every code by under one count at slow_cold. The datasheet states the
+       case. A faster release of the first stage, or a STROBE that falls a
+       clock early, might mend it. Neither has been tried.
+     - ``model`` bench (its first transition is to code 2 at slow_cold);
+       "The model against the sweep" in "Corners, crossings and mismatch"

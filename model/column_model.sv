@@ -1,12 +1,9 @@
 `timescale 1ns/1ps
-// Real-number model of one column converter. A pulse on start marks the
-// clock edge that opens the fixed time: INT then charges with the pixel
-// current less the SI copy for 256 clocks, and the copy alone brings it back
-// to the trip point. The comparator falls a delay after that crossing, a
-// two-stage synchroniser samples it, and the shared counter, which starts at
-// minus the synchroniser's latency, gives the code with its clamp and flag.
-// The block figures (copy error, C_INT, comparator delay and INT's offset
-// against the ideal peak) come from a parameter file written from block runs.
+// Real-number model of one column converter. From the start edge INT charges
+// with the pixel current less the SI copy for 256 clocks, and the copy alone
+// brings it back to the trip point, where the comparator falls a delay later.
+// A two-stage synchroniser and the shared counter, which starts at minus
+// their latency, give the code with its clamp and flag, as the control does.
 module column_model #(
   parameter int  FIXED_TIME    = 256,
   parameter int  FIXED_CURRENT = 264,
@@ -38,17 +35,19 @@ module column_model #(
   real point_delay     [MAX_POINTS];  // s
   real point_offset    [MAX_POINTS];  // V
 
-  // Parameter file: one "name value" per line, and "point overdrive delay
-  // offset" lines in rising overdrive. An unknown name or a short line stops
-  // the run.
+  // Parameter file: each of the eight figures once as "name value", and
+  // "point overdrive delay offset" lines in rising overdrive. An unknown
+  // name, a short line or a missing figure stops the run.
   task automatic load(input string path);
     int               file, found;
     logic [8*64-1:0]  line;
     logic [8*16-1:0]  name;
     real              value, delay, offset;
+    int               given;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "column_model: cannot open %s", path);
     points = 0;
+    given = 0;
     while ($fgets(line, file) > 0) begin
       name = 0;
       found = $sscanf(line, "%s %g %g %g", name, value, delay, offset);
@@ -76,10 +75,12 @@ module column_model #(
         else if (name == "v_m")           v_m = value;
         else if (name == "control_delay") control_delay = value;
         else $fatal(1, "column_model: %s: unknown name %0s", path, name);
+        given++;
       end
     end
     $fclose(file);
     if (points == 0) $fatal(1, "column_model: %s has no comparator point", path);
+    if (given != 8) $fatal(1, "column_model: %s gives %0d of the 8 figures once each", path, given);
     if (i_ref <= 0.0 || c_int <= 0.0) $fatal(1, "column_model: %s: i_ref and c_int must be positive", path);
   endtask
 

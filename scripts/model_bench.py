@@ -57,7 +57,7 @@ def inline(path):
 
 
 def compose(deck, folder, header, netlist, stdcells):
-    """The deck as signoff would run it: its title, the corner and the cells, then its body."""
+    """The deck with the corner's header and the cells after its title line."""
     lines = inline(ROOT / deck).splitlines()
     text = "\n".join([lines[0], f".include {header}", f".include {netlist}",
                       f".include {stdcells}"] + lines[1:]) + "\n"
@@ -102,6 +102,7 @@ def parameters(copy, ramp, control_delay):
         f"copy_error {copy['copy_error_pct'] / 100:.6e}",
         f"copy_level {COPY_LEVEL}",
         f"copy_slope {copy['copy_slope_pct_per_v'] / 100:.6e}",
+        # the ramp runs carry the column cascode, so P's slope is in their offsets
         "pixel_slope 0",
         f"c_int {ramp['c_int_pf'] * 1e-12:.6e}",
         f"v_m {ramp['v_m_mv_1'] / 1000:.6e}",
@@ -117,7 +118,7 @@ def parameters(copy, ramp, control_delay):
 
 def build_model(folder):
     image = folder / "model_ramp.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), "tb/model_ramp.sv",
+    done = subprocess.run(["iverilog", "-g2012", "-I", "tb", "-o", str(image), "tb/model_ramp.sv",
                            "model/column_model.sv"], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"the model does not build:\n{done.stdout}{done.stderr}")

@@ -97,27 +97,30 @@ def column_spread(report, out):
 
 
 def si_settling(report, out):
-    """Settling error of the SI copy at the end of the 4 us sample, and its copy error."""
-    settle, copy, corners = [], [], []
+    """Settling error of the SI copy at the end of its 4 us sample, after a
+    neighbour that sampled 3 nA high and one 3 nA low, at each corner run."""
+    corners, high, low = [], [], []
     for corner in CORNERS:
-        settle_log = report / "spec" / "si_settle" / corner / "run.log"
-        copy_log = report / "spec" / "si_copy" / corner / "run.log"
-        if not settle_log.is_file():
+        log = report / "spec" / "si_settle" / corner / "run.log"
+        if not log.is_file():
             continue
+        found = figures(log)
         corners.append(corner)
-        settle.append(need(figures(settle_log), "settle_error_pct", settle_log))
-        copy.append(need(figures(copy_log), "copy_error_pct", copy_log))
+        high.append(need(found, "error_high", log))
+        low.append(need(found, "error_low", log))
     if not corners:
         sys.exit("plots: the settling bench has no runs")
-    figure, axes = plt.subplots(figsize=(5, 3))
+    figure, axes = plt.subplots(figsize=(4.5, 3))
     positions = range(len(corners))
-    axes.bar([p - 0.2 for p in positions], settle, width=0.4, label="settling error", color="tab:blue")
-    axes.bar([p + 0.2 for p in positions], [abs(value) for value in copy], width=0.4,
-             label="|copy error|", color="tab:orange")
+    axes.bar([p - 0.2 for p in positions], high, width=0.4, label="after a neighbour 3 nA high",
+             color="tab:blue")
+    axes.bar([p + 0.2 for p in positions], low, width=0.4, label="after a neighbour 3 nA low",
+             color="tab:orange")
     axes.axhline(0.1, color="grey", ls="--", lw=0.8)
     axes.set_xticks(list(positions), corners)
-    axes.set_ylabel("% of I_REF")
-    axes.legend(fontsize=8)
+    axes.set_ylabel("error against a 40 us sample (%)")
+    axes.set_ylim(0, 0.12)
+    axes.legend(fontsize=7, loc="upper left")
     axes.grid(alpha=0.3, axis="y")
     figure.tight_layout()
     figure.savefig(out / "si_settling.png", dpi=90)

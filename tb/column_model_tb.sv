@@ -1,31 +1,13 @@
 `timescale 1ns/1ps
 // Self-checking bench of the column model on parameter sets with known codes
 module column_model_tb;
-  localparam real PERIOD = 25.0;
-  localparam real I_REF  = 100e-9;
+  localparam real I_REF = 100e-9;
 
-  logic clk = 1'b0;
-  logic start = 1'b0;
-  real  i_pix = 0.0;
-  logic [7:0] code;
-  logic overflow, valid;
-  real  code_real;
-
-  column_model model (.*);
-
-  always #(PERIOD / 2) clk = ~clk;
+`include "model_harness.svh"
 
   string cases = "tests/cases/model";
   int failures = 0;
   int unknown_outputs = 0;
-
-  task automatic convert(input real current);
-    i_pix = current;
-    @(negedge clk) start = 1'b1;
-    @(negedge clk) start = 1'b0;
-    @(posedge valid);
-    @(negedge clk);
-  endtask
 
   task automatic expect_code(input real current, input int want, input logic want_flag);
     convert(current);

@@ -1,18 +1,7 @@
 `timescale 1ns/1ps
 // The column model over a ramp of pixel currents, one conversion per step
 module model_ramp;
-  localparam real PERIOD = 25.0;
-
-  logic clk = 1'b0;
-  logic start = 1'b0;
-  real  i_pix = 0.0;
-  logic [7:0] code;
-  logic overflow, valid;
-  real  code_real;
-
-  column_model model (.*);
-
-  always #(PERIOD / 2) clk = ~clk;
+`include "model_harness.svh"
 
   string params;
   real   from_na, to_na, step_na;
@@ -28,10 +17,7 @@ module model_ramp;
 
     steps = $rtoi((to_na - from_na) / step_na + 0.5);
     for (int k = 0; k <= steps; k++) begin
-      i_pix = (from_na + k * step_na) * 1e-9;
-      @(negedge clk) start = 1'b1;
-      @(negedge clk) start = 1'b0;
-      @(posedge valid);
+      convert((from_na + k * step_na) * 1e-9);
       $display("ramp %0.4f %0d %0d %0.4f", i_pix * 1e9, code, overflow, code_real);
     end
     $display("conversions = %0d", steps + 1);

@@ -204,7 +204,7 @@ def test_model_on_ideal_figures_floors_the_ideal_code(image):
     assert [point[1] for point in points] == [25, 76, 128, 179, 230]
 
 
-@pytest.mark.parametrize("name", ["unknown_name", "short_point", "no_point", "absent"])
+@pytest.mark.parametrize("name", ["unknown_name", "short_point", "no_point", "missing_name", "absent"])
 def test_model_with_a_bad_parameter_file_fails(image, name):
     params = ROOT / "tests" / "cases" / "model" / f"{name}.params"
     with pytest.raises(BenchError):

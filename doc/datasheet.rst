@@ -1,0 +1,430 @@
+Dual-slope column converter for IHP SG13G2
+==========================================
+
+This IP converts the current of a five-PMOS global-shutter pixel into an
+8-bit code, one converter per column of a machine-vision image sensor, on a
+1.2 V rail in IHP SG13G2 (sg13_lv and sg13_hv MOS, cap_cmim). The selected
+pixel drives 100 to 200 nA down its column. The column integrates that
+current minus a copy of a shared 100 nA reference on a 6.4 pF MIM capacitor
+for 256 clocks of 40 MHz, then counts the clocks that the copy alone takes
+to bring the capacitor back to the comparator's trip point. The code is
+256 (I_pix / I_REF - 1). Codes clamp at 0 and 255 with an overflow flag.
+
+Its main figure is column-to-column matching, since any spread shows as
+fixed-pattern noise. Every column copies the same master reference into a
+switched-current (SI) cell, and the same cell samples and delivers, so its
+transistor's mismatch cancels. The capacitor and the comparator's trip point
+serve both slopes, so they drop out of the code as well. There is no trim.
+
+Block diagram
+-------------
+
+::
+
+   VDDPIX
+     |
+   [pixel x 128 rows] --COL--> [col_cascode] --P--+--> INT   (fixed time)
+     (row select low)           (TESTI, TEST)     +--> VTL   (reset, fixed current)
+   IREF 100 nA, 0.2 pF --[si_cell]--> N --+--> INT  (fixed time, fixed current until CMP falls)
+     parking si_cell on the same line     +--> VTL  (otherwise, unless BUSY)
+   [toggle]: steering, VTL replica, C_INT 6.4 pF on INT
+   [comparator]: auto-zeroed inverter chain on INT --> CMP --> code register (control)
+
+A row conversion has three phases. During reset the comparator's first
+inverter is shorted, which charges INT to its trip point V_M, while P and N
+rest on VTL, a replica of that inverter. In the fixed time P and N move onto
+INT, and I_pix minus I_copy charges C_INT. Then P returns to VTL and N alone
+discharges INT until the comparator falls, which also returns N to VTL.
+The column line never moves, because the row stays selected throughout.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.14 to 1.26 V analog rail and ground
+   * - VDDPIX
+     - supply
+     - pixel array rail, equal to VDD
+   * - IREF
+     - in
+     - 100 nA master reference, shared by up to 103 columns on a line of
+       0.2 pF
+   * - VRST
+     - in
+     - pixel reset level, from a replica of the transconductor at 190 nA
+   * - RST, SH, AB
+     - in
+     - pixel global reset, shutter and anti-blooming: -1.0 V on, VDDPIX off
+   * - SEL[r]
+     - in
+     - row select, low selects
+   * - SAMPLE, AZ, STROBE, PSTEER, NSTEER, TEST
+     - in
+     - control from the logic, each through a kit buffer in the column
+   * - TESTI
+     - in
+     - test current onto the column line while TEST is high
+   * - CMP
+     - out
+     - comparator output, to the control's synchroniser
+   * - CODE[7:0], OVERFLOW
+     - out
+     - each column's code and flag, from the control
+
+Timing
+------
+
+The counter clock is 40 MHz. One row takes 776 clocks (19.4 us), so a
+128-row frame reads out in 2.48 ms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Clocks
+     - Time
+     - Control
+   * - SI sample of the next cell
+     - 160
+     - 4.0 us
+     - SAMPLE of that cell; the next row is selected
+   * - Reset
+     - 96
+     - 2.4 us
+     - AZ (opens one clock before the fixed time); P and N on VTL
+   * - Fixed time
+     - 256
+     - 6.4 us
+     - PSTEER, NSTEER and STROBE
+   * - Fixed current
+     - 264
+     - 6.6 us
+     - NSTEER until CMP falls
+
+At power-up the control selects the first row with P on VTL for 20 us,
+which charges the column line, and then samples every SI cell three times,
+because the first sample from a cold gate only slews its capacitor. After
+that one 4 us sample of the next cell follows every row, and a parking cell
+holds the IREF line whenever no column cell samples.
+
+What changed from the 0.5 um, 3.3 V design
+------------------------------------------
+
+The column follows "A Locally-Adaptive Imager" (P. M. Acosta Serafini, MIT,
+1998), Sections 2.2 and 3, which was built in a 0.5 um, 3.3 V process.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Then
+     - Now
+     - Why
+   * - 1 uA reference
+     - 100 nA
+     - power, and a capacitor that fits the pitch at 1.2 V
+   * - 6.55 MHz counter clock
+     - 40 MHz
+     - row time, with one SI sample per row
+   * - 22 pF MOS capacitor
+     - 6.4 pF cap_cmim
+     - linear, and the 120 mV swing still holds at the bcs corner
+   * - comparator trip near 1 V
+     - inverter chain re-centred near 0.47 V
+     - the lower NMOS threshold, and headroom for P and N
+   * - thin-oxide SI cell
+     - sg13_hv_nmos memory transistor, sg13_hv_pmos switches, MIM on the
+       gate
+     - a thin-oxide gate leaks percents of the copy within a frame when hot
+   * - thin-oxide pixel
+     - every pixel device sg13_hv
+     - the storage node must hold its level through a 2.5 ms readout
+   * - switches driven between the rails
+     - RST, SH and AB driven to -1.0 V when on
+     - a thick-oxide PMOS switch has no gate drive at the storage level
+       (0.26 to 0.6 V) from a 0 V gate
+   * - sampling between frames
+     - one 4 us sample after every row
+     - one IREF line then serves up to 103 columns within a 2 ms refresh
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the CI run (``.ci/run``) on a clean clone of
+commit 4e4638b, which runs ``signoff run signoff/dualslope.toml``. The
+corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, MIM and
+resistors wcs) and fast_hot (ff, 1.26 V, 85 C, bcs). *Worst* is the value
+furthest toward the limit over the corners run, at the corner named. The
+source says what was simulated. "Extracted core" means that the SI cell,
+the toggle with C_INT and the comparator are their netlists extracted from
+the layout, with the pixel, the column cascode and the kit's cells as
+schematics. "Model" means the real-number model with its figures from block
+runs on the extracted core at that corner. Mismatch rows are the sigma of
+30 fixed-seed samples at typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 12 26
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Corner
+     - Source
+   * - Code error at 110 nA
+     - within ±3 LSB
+     - -0.6 LSB (to +0.4)
+     - typical
+     - extracted core, co-simulated control
+   * - Code error at 150 nA
+     - within ±3 LSB
+     - -1.0 LSB (to 0)
+     - typical
+     - extracted core, co-simulated control
+   * - Code error at 190 nA
+     - within ±3 LSB
+     - -2.4 LSB (to -0.4)
+     - fast_hot
+     - extracted core, co-simulated control
+   * - Whole circuit, worst code error, two columns and two rows
+     - 3 LSB
+     - 2.32 LSB (0.97 at typical)
+     - fast_hot
+     - extracted core, co-simulated control
+   * - INL over 100 to 200 nA, end-point line
+     - 1 LSB
+     - 0.71 LSB (0.43 typical, 0.42 slow_cold)
+     - fast_hot
+     - model
+   * - DNL, end-point line
+     - none
+     - 0.14 LSB
+     - fast_hot
+     - model
+   * - Falling code steps over the ramp
+     - 0
+     - 0
+     - all
+     - model
+   * - Model against transistor codes at 110, 150 and 190 nA
+     - 1 LSB
+     - 0 LSB
+     - typical
+     - model and extracted core
+   * - Column-to-column code sigma at 150 nA
+     - 0.6 LSB (stretch 0.4)
+     - 0.110 LSB
+     - typical
+     - extracted core
+   * - Sigma of the copied reference
+     - 0.15 %
+     - 0.0075 %
+     - typical
+     - extracted core
+   * - SI copy error after a hand-over
+     - within ±0.2 %
+     - -0.138 % (to -0.054)
+     - slow_cold
+     - extracted core
+   * - SI settling at the end of the 4 us sample
+     - 0.1 %
+     - 0.072 %
+     - slow_cold
+     - extracted core
+   * - SI copy droop over 2 ms
+     - within ±0.05 %
+     - -0.0078 %
+     - fast_hot
+     - extracted core
+   * - Integrating swing at 200 nA
+     - 120 mV
+     - 109.4 mV
+     - fast_hot
+     - extracted core
+   * - Column power
+     - 25 uW
+     - 22.56 uW
+     - typical
+     - extracted core, own logic cells as transistors
+   * - Input-referred noise, an estimate from .noise
+     - 0.7 LSB rms (stretch)
+     - 0.388 LSB rms
+     - fast_hot
+     - extracted core
+   * - Smallest phase margin of the feedback loops
+     - 60 deg
+     - 79.95 deg
+     - typical
+     - extracted core
+   * - Bias start-up after the supply ramp
+     - 20 us
+     - 1.71 us
+     - slow_cold
+     - extracted core
+   * - Comparator trip point V_M
+     - 420 to 550 mV
+     - 471.5 mV (to 487.6)
+     - slow_cold
+     - extracted core
+   * - Comparator delay on the 0.39 mV-per-clock ramp
+     - within ±25 ns
+     - 17.4 ns (to -14.8)
+     - slow_cold
+     - extracted core
+   * - INT leakage with the first stage low
+     - 100 pA
+     - 46.5 pA
+     - fast_hot
+     - extracted core
+   * - Margin of P's current above INT's peak at 200 nA
+     - at least 45 mV
+     - 85.3 mV
+     - slow_cold
+     - extracted core
+   * - Pixel current change over a 2.5 ms frame
+     - within ±0.39 nA
+     - 0.68 nA, missed
+     - fast_hot
+     - schematic
+   * - Row select drop at 200 nA
+     - 50 mV
+     - 38.2 mV
+     - slow_cold
+     - schematic
+   * - Leakage of 127 deselected rows
+     - 0.3 nA
+     - 0.191 nA
+     - fast_hot
+     - schematic
+   * - Output resistance of the column cascode
+     - at least 10 GOhm
+     - 54.8 GOhm
+     - fast_hot
+     - schematic
+   * - Pixel current change over P's 120 mV swing
+     - 0.05 %
+     - 0.0011 %
+     - fast_hot
+     - schematic
+
+The noise figure is an estimate, because ngspice has no periodic noise
+analysis: it weights the column's .noise over the fixed time by the
+dual-slope window and adds the SI cell's noise frozen at the end of its
+sample and the auto-zero kT/C on C_INT. The pixel retention row stays open
+after three recorded attempts, as the application notes explain.
+
+At fast_hot the codes run low with the current: 200 nA reads 254 there,
+not 255 with the flag, so full scale is about one LSB short at that corner.
+
+The control
+-----------
+
+The control's self-checking benches pass in Icarus and Verilator with no
+failure, and its reset test in Icarus finds no unknown output. Taken
+through the kit's OpenROAD flow with 8 columns, at 40 MHz with a 5 % derate
+at the slow and fast Liberty corners, it routes with no violation, and its
+worst setup slack is 4.57 ns (slow) and hold slack 0.095 ns (fast), from the
+same CI run. The routed block has 760 standard cells on a 30,631 um2 core.
+
+Plots
+-----
+
+.. figure:: plots/transfer.png
+
+   Model codes over the ramp at typical with the transistor codes of the
+   code bench at each corner (top), and the model's INL against the
+   end-point line (bottom).
+
+.. figure:: plots/column_spread.png
+
+   Codes of 30 columns under mismatch at 150 nA, typical, extracted core.
+
+.. figure:: plots/si_settling.png
+
+   SI settling error at the end of the 4 us sample, after a neighbour that
+   sampled 3 nA high or low, at slow_cold, extracted core.
+
+.. figure:: plots/comparator_delay.png
+
+   Comparator delay from the model's ramp block runs against the ideal
+   code at INT's peak. The point below code 0 is the decision after STROBE
+   falls with INT already below V_M.
+
+.. figure:: plots/core.png
+
+   The drawn core: SI cell at the bottom, the toggle with C_INT, and the
+   comparator at the top, 20 um wide and 459 um tall.
+
+The plots are made by ``make plots REPORT=<run folder>`` (``scripts/plots.py``
+and ``layout/core_plot.py``) from the run folder of that CI run.
+
+Application notes
+-----------------
+
+Pixel drive rail
+   RST, SH and AB are on at -1.0 V and off at VDDPIX, so the sensor's row
+   driver needs a -1.0 V rail and drivers that can swing below ground. Those
+   drivers are not part of this IP. The benches drive these lines from
+   ideal levels through 1 to 2 kOhm.
+
+Columns per IREF line
+   Every SI cell must be sampled again within 2 ms, and one cell is sampled
+   per row of 19.4 us, so one IREF line serves at most 103 columns
+   (1.998 ms). A wider array uses several lines, each with its own 100 nA
+   reference on a line of about 0.2 pF and its own parking cell.
+
+Frame time
+   A 128-row frame reads out in 2.48 ms at 40 MHz. The pixel's storage node
+   must hold its level for that long after the global shutter closes.
+
+SI droop
+   A copy held for 2 ms moves by -0.0001 % at typical, -0.0040 % at
+   slow_cold and -0.0078 % at fast_hot, against 0.05 % (``si_hold``, SI cell
+   extracted; run with ``signoff sim signoff/dualslope.toml si_hold --corner
+   typical,slow_cold,fast_hot`` on the circuits of commit 4e4638b).
+
+Pixel retention
+   The stored level of a pixel at 148 nA droops by 0.0017 mV/ms at
+   typical, 0.0074 mV/ms at slow_cold and 0.18 mV/ms at fast_hot
+   (``pixel_hold``, schematic, the same command and commit). Over a 2.5 ms
+   readout its current moves by 0.007, 0.033 and 0.68 nA. At fast_hot that
+   is more than one LSB (0.39 nA), a row that stays open: the current moves
+   about 0.27 nA/ms there, so one LSB is reached after about 1.4 ms, the
+   first 74 rows of a frame. At typical and slow_cold the whole frame holds
+   within a tenth of an LSB. The leakage comes from the junctions of the
+   switch drains on the storage node.
+
+MIM area
+   A column holds 4,740 um2 of MIM in its core (C_INT 4,256, C_G 307, the
+   two well and bias holds 128, the comparator's coupling 49) and 21,760 um2
+   in its 128 pixels. The kit's recommended total MIM area per chip (rule
+   MIM.gR, 174,800 um2) is therefore reached at about 7 columns, and any
+   wider array exceeds it.
+
+VDDPIX against VDD
+   The pixel current follows VDDPIX: at 193 nA it moves 0.18 nA (0.45 LSB)
+   for 10 mV of VDDPIX above VDD, with VRST made from VDDPIX (``pixel``
+   with ``--at vddpix=1.19,1.2,1.21``, typical, schematic, commit 6af094f).
+   The two rails should be one supply, or track within a few mV.
+
+Below the range at slow_cold
+   At slow_cold a current just below 100 nA converts to 1 without the
+   overflow flag. The comparator takes 26 ns to decide after STROBE falls
+   when INT already sits below V_M, which with the logic's 1 ns is just over
+   a clock (model bench at slow_cold, core extracted, ``make model-records``
+   at commit 4e4638b). Codes within the range are not affected.
+
+Gain at fast_hot
+   Codes read up to about 2.4 LSB low at the top of the range at fast_hot.
+   The ramp block run shows INT's offset growing with the peak there, by
+   about 0.48 % of the peak, which is the share of charge that some 26 fF
+   on P would take as it follows INT. The model carries it, and the sweep
+   against the model is in "Corners, crossings and mismatch".

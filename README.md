@@ -51,7 +51,8 @@ The circuit follows the column architecture of "A Locally-Adaptive Imager"
 | toggle | `spice/toggle.sp`, `layout/toggle.py` | steering of P and N (N has a third state while BUSY), VTL replica, C_INT as four MIM quarters side by side |
 | comparator | `spice/comparator.sp`, `layout/comparator.py` | auto-zeroed first inverter with a T-switch on INT, STROBE clamp, AC-coupled second stage auto-zeroed through a T-switch, output with a hold during reset |
 | column | `spice/column.sp` | joins the blocks, with a kit `sg13g2_buf_1` on every control input |
-| control | `rtl/` | SI sample sequencing, shared counter, each column's gated synchroniser and code register |
+| control | `rtl/`, `flow/` | SI sample sequencing, shared counter, each column's gated synchroniser and code register; taken through the kit's OpenROAD flow |
+| model | `model/column_model.sv` | real-number SystemVerilog model of one column, with its figures from block runs |
 
 ### Ports of the column slice
 
@@ -109,25 +110,83 @@ under a plate. The figures are from the CI run named under Results (the
 
 The picture is made by `make plots` (`layout/core_plot.py`).
 
+## The column model
+
+`model/column_model.sv` is a real-number model of one column, written as the
+dual-slope equations. INT starts at V_M plus an offset, charges with the
+pixel current less the copy I_REF (1 + e_copy) for 256 clocks on C_INT, and
+the copy alone brings it back. The comparator falls a delay after INT meets
+V_M, and a two-stage synchroniser and the shared counter, which starts at
+minus their latency, give the code with its clamp and flag, as the control
+does. The copy and the pixel current may follow INT's level by a slope.
+
+The model bench (`scripts/model_bench.py model`) takes these figures from
+block runs at the corner, on the extracted core:
+
+| Figure | Block run | What it gives |
+|---|---|---|
+| e_copy, and the copy's slope with INT | `si_copy` | the SI cell's copy delivered into its toggle after a hand-over |
+| C_INT | `ramp` | the slope of INT under an ideal 100 nA |
+| comparator delay and INT offset | `ramp` | six columns' cascode, toggle and comparator at ideal codes -2, 1.5, 8, 64, 160 and 250 |
+
+The offset and delay are interpolated between the six points, so the model
+carries the comparator's slower decisions near the bottom of the range and
+the charge that P's node takes as INT rises. The bench then runs the model
+in Icarus over 98 to 202 nA in steps of 0.025 nA (16 points per LSB) and
+prints the INL against the end-point line through the first and last code
+transitions, the DNL against the same line, and the steps in which the code
+falls. The agreement bench (`agree`) converts 110, 150 and 190 nA on the
+transistor column with the co-simulated control, makes its own block runs,
+and compares the model's codes, with the co-simulation's control delay of
+11.2 ns in place of the product's 1 ns.
+
+`tb/column_model_tb.sv` checks the model itself: ideal figures give
+256 (I_pix / I_REF - 1), floored by the counter, at six chosen currents; a
+copy 0.2 % high moves the code at 190 nA by -486 e; one clock of delay moves
+every code by one; and currents outside 100 to 200 nA give 0 or 255 with
+the flag. `make logic` runs it with the control's benches.
+
+## The control through the flow
+
+`flow/run.sh` takes the control through the stock OpenROAD flow for
+sg13g2_stdcell, with the slow and fast Liberty corners and a 5 % derate at
+each, at 40 MHz. It runs with 8 columns, because every column is the same
+code register on the shared counter and 16 columns took 7 minutes on 2
+cores, so the fanout of the shared nets at 103 columns is not timed. In the
+CI run of commit 4e4638b named under Results, where the flow took 3.6
+minutes of wall time, the routed block had 760 standard cells (154
+sequential, 70 clock buffers and 160 buffers from repair) and 4,493
+fillers, with 14,773 um2 of cells on a 30,631 um2 core (48 %). The worst
+setup slack was 4.57 ns at the slow corner, set by the 5 ns bound on the
+asynchronous `cmp` inputs, and the worst hold slack 0.095 ns at the fast
+corner, on output ports. The violations figure counts routing DRC errors
+after detailed routing, antenna nets and pins, and max slew, capacitance and
+fanout violations. The control's benches also run in Verilator; Verilator
+is two-state, so the reset test on unknown outputs rests on Icarus.
+
 ## Results
 
 The table below is the one that `signoff run signoff/dualslope.toml` wrote in
-the CI run (`.ci/run`) on a clean clone of commit 51581a9, with an empty
+the CI run (`.ci/run`) on a clean clone of commit 4e4638b, with an empty
 HOME and a copy of the shared documents beside it. *Where* names the corner
 of the worst value, and the mismatch rows are the sigma of 30 fixed-seed
 samples at typical. In every transistor row the SI cell, the toggle with
 C_INT and the comparator are their netlists extracted from the layout, and
-the pixel, the column cascode and the kit's cells are schematics; signoff
+the pixel, the column cascode and the kit's cells are schematics. signoff
 calls such a mixed run "on the schematic", so the last column says which it
-is. The logic rows are RTL in Icarus. The rows that are not built or missed
-stand in `signoff/pending` with their reasons: the model, agreement and flow
-rows have no bench yet, and pixel retention missed after three attempts. The
-planted faults were caught: the unrouted BUSY in the column at every corner
-(code error 127 LSB at 150 nA), the missing synchroniser preset (10
-failures), and the missing via under Y1 in the comparator's LVS.
+is. The INL and falling-step rows come from the model with its figures from
+block runs on that same core. The logic rows are RTL in Icarus and
+Verilator (with the column model's own bench), and the flow rows the routed
+control. The one row that is missed, pixel retention, stands in
+`signoff/pending` after three attempts. The four planted faults were
+caught: the unrouted BUSY in the column at every corner (code error 127 LSB
+at 150 nA), the missing synchroniser preset (20 failures, 10 in each
+simulator), the missing via under Y1 in the comparator's LVS, and a
+comparator whose first inverter is sized at the switches' minimum widths
+(the model's INL 1.12 to 1.55 LSB over the corners).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+|---|---|---|---|---|---|---|---|---|
 | Code error at 110 nA | at least -3, at most 3 | -0.6 | LSB | typical | -0.6 | 0.4 | met on the schematic | core extracted |
 | Code error at 150 nA | at least -3, at most 3 | -1 | LSB | typical | -1 | 0 | met on the schematic | core extracted |
 | Code error at 190 nA | at least -3, at most 3 | -2.4 | LSB | fast_hot | -2.4 | -0.4 | met on the schematic | core extracted |
@@ -136,20 +195,20 @@ failures), and the missing via under Y1 in the comparator's LVS.
 | Column-to-column code sigma at 150 nA | at most 0.6 | 0.11014 | LSB | typical, sigma of 30 samples | 0.11014 | 0.11014 | met on the schematic | core extracted |
 | Column-to-column code sigma at 150 nA (stretch) | at most 0.4 | 0.11014 | LSB | typical, sigma of 30 samples | 0.11014 | 0.11014 | met on the schematic (stretch) | core extracted |
 | SI cell settling error at the end of the 4 us sample phase | at most 0.1 | 0.072442 | % | slow_cold | 0.072442 | 0.072442 | met on the schematic | core extracted |
-| INL over the full ramp (model) | at most 1 |  | LSB |  |  |  | not measured | not built |
-| Code steps that fall as the pixel current rises, over the full ramp (model) | at most 0 |  |  |  |  |  | not measured | not built |
+| INL over the full ramp (model) | at most 1 | 0.706 | LSB | fast_hot | 0.4163 | 0.706 | met on the schematic | model, block runs on the core extracted |
+| Code steps that fall as the pixel current rises, over the full ramp (model) | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic | model, block runs on the core extracted |
 | Column power | at most 25 | 22.564 | uW | typical | 22.564 | 22.564 | met on the schematic | core extracted |
-| Model against transistor codes | at most 1 |  | LSB |  |  |  | not measured | not built |
+| Model against transistor codes | at most 1 | 0 | LSB | typical | 0 | 0 | met on the schematic | model and core extracted |
 | Input-referred column noise, estimated from .noise | at most 0.7 | 0.38773 | LSB | fast_hot | 0.33871 | 0.38773 | met on the schematic (stretch) | core extracted |
 | Whole circuit, worst code error against the measured pixel current | at most 3 | 0.96589 | LSB | typical | 0.96589 | 0.96589 | met on the schematic | core extracted |
 | Whole circuit, worst code error against the measured pixel current | at most 3 | 2.325 | LSB | fast_hot | 0.57485 | 2.325 | met on the schematic | core extracted |
 | Smallest phase margin of the feedback loops | at least 60 | 79.951 | deg | typical | 79.951 | 86.186 | met on the schematic | core extracted |
 | Bias start-up after the supply ramp | at most 20 | 1.709 | us | slow_cold | 1.4262 | 1.709 | met on the schematic | core extracted |
-| Self-checking bench failures | at most 0 | 0 |  | typical | 0 | 0 | met (RTL) | RTL |
-| Unknown outputs after reset | at most 0 | 0 |  | typical | 0 | 0 | met (RTL) | RTL |
-| Routing and DRC violations of the control | at most 0 |  |  |  |  |  | not measured | not built |
-| Worst setup slack of the control | at least 0 |  | ns |  |  |  | not measured | not built |
-| Worst hold slack of the control | at least 0 |  | ns |  |  |  | not measured | not built |
+| Self-checking bench failures | at most 0 | 0 |  | typical | 0 | 0 | met | RTL (model in Icarus) |
+| Unknown outputs after reset | at most 0 | 0 |  | typical | 0 | 0 | met | RTL |
+| Routing and DRC violations of the control | at most 0 | 0 |  | typical | 0 | 0 | met | routed gates |
+| Worst setup slack of the control | at least 0 | 4.5744 | ns | typical | 4.5744 | 4.5744 | met | routed gates |
+| Worst hold slack of the control | at least 0 | 0.0947 | ns | typical | 0.0947 | 0.0947 | met | routed gates |
 | SI copy error after a hand-over, delivered into the toggle | at least -0.2, at most 0.2 | -0.13752 | % | slow_cold | -0.13752 | -0.05362 | met on the schematic | core extracted |
 | SI copy droop over a 2 ms hold | at least -0.05, at most 0.05 | -0.0077923 | % | fast_hot | -0.0077923 | -0.0077923 | met on the schematic | core extracted |
 | Pixel current change over a 2.5 ms frame readout, within one LSB | at least -0.39, at most 0.39 | 0.6793 | nA | fast_hot | 0.6793 | 0.6793 | missed on the schematic | schematic |
@@ -176,10 +235,11 @@ At fast_hot the codes run up to 2.4 LSB low at 190 nA, the thinnest margin
 of the binding rows; the sweep in "Corners, crossings and mismatch" shows it
 growing with the current there.
 
-The whole CI run took 16.4 minutes on 8 cores, of which sign-off took 14.7.
-Its simulations, DRC and LVS used 84.5 core-minutes of CPU (5,036 s user and
-33 s system). On a 2-core machine that comes to about 45 minutes, an
-estimate from these figures that was not run, inside CI's 120-minute limit.
+The whole CI run took 18.5 minutes on 8 cores, of which sign-off took 17.2.
+Its simulations, DRC, LVS, the model and the flow used 93.9 core-minutes of
+CPU (5,580 s user and 54 s system). On a 2-core machine that comes to about
+50 minutes, an estimate from these figures that was not run, inside CI's
+120-minute limit.
 
 ## Notes for arrays
 
@@ -206,16 +266,20 @@ make run     # the whole circuit at typical: prints the pixel currents and codes
 make test    # the tests of the project's own measurements and scripts
 ```
 
-`make codes CORNER=slow_cold` runs one bench at one corner; every bench has
-such a target. `make logic` runs the control's self-checking benches, and
-`make gds` and `make plots` draw the core and its picture. Three longer
-records run outside CI, and their results are in "Corners, crossings and
-mismatch" in `doc/`:
+`make codes CORNER=slow_cold` runs one bench at one corner; every deck bench
+has such a target. `make logic` runs the self-checking benches of the
+control (Icarus and Verilator) and of the column model, `make flow` takes
+the control through the OpenROAD flow, and `make gds` draws the core.
+`make plots REPORT=<run folder>` draws the datasheet's plots from the run
+folder of one `signoff run signoff/dualslope.toml`. Four longer records run
+outside CI, and their results are in "Corners, crossings and mismatch" in
+`doc/`:
 
 ```
-make -j 2 sweep  # twelve currents over the range at slow_cold and fast_hot
-make crossings   # each block's shortest bench at the crossings of the ranges
-make mismatch    # colmatch and si_copy with 30 samples at slow_cold and fast_hot
+make -j 2 sweep     # twelve currents over the range at slow_cold and fast_hot
+make crossings      # each block's shortest bench at the crossings of the ranges
+make mismatch       # colmatch and si_copy with 30 samples at slow_cold and fast_hot
+make model-records  # the model at slow_cold and fast_hot against the sweep's codes
 ```
 
 ## Sign-off
@@ -233,7 +297,8 @@ and one analog configuration for each drawn block.
 
 ## Documents
 
-The design review of the plan and of the first cut, a row per finding with
-the run that covers it, the notes on design failures met so far, each with
-its cause and fix, and the records of the sweep, the crossings and mismatch
-at the extreme corners are in `doc/`.
+`doc/datasheet.rst` is the IP's datasheet, for a designer who places it. The
+design review of the plan and of the first cut, a row per finding with the
+run that covers it, the notes on design failures met so far, each with its
+cause and fix, and the records of the sweep, the crossings, mismatch and the
+model against the sweep are in `doc/` too.
