@@ -144,7 +144,10 @@ and compares the model's codes, with the co-simulation's control delay of
 256 (I_pix / I_REF - 1), floored by the counter, at six chosen currents; a
 copy 0.2 % high moves the code at 190 nA by -486 e; one clock of delay moves
 every code by one; and currents outside 100 to 200 nA give 0 or 255 with
-the flag. `make logic` runs it with the control's benches.
+the flag. `make logic` runs it with the control's benches, and
+`tests/test_model_mutations.py` applies four deliberate test bugs to copies
+of the model (a late counter start, the copy error's sign, no comparator
+delay, no flag at full scale), each of which fails it.
 
 ## The control through the flow
 
