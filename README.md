@@ -242,7 +242,11 @@ The whole CI run took 18.5 minutes on 8 cores, of which sign-off took 17.2.
 Its simulations, DRC, LVS, the model and the flow used 93.9 core-minutes of
 CPU (5,580 s user and 54 s system). On a 2-core machine that comes to about
 50 minutes, an estimate from these figures that was not run, inside CI's
-120-minute limit.
+120-minute limit. The CI run of commit 65b1204, which changed only the
+pending list, printed the same table in 22.6 minutes, with 21.3 minutes of
+sign-off and 119.9 core-minutes of CPU (7,129 s user and 66 s system), so
+the CPU time varies by a quarter from run to run on this machine. At that
+figure a 2-core machine would take about an hour.
 
 ## Notes for arrays
 
