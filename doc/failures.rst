@@ -380,3 +380,11 @@ The ramp bench stopped at slow_cold
    1 ns edges it still stopped there. Each copy now has its own 1 kOhm and
    wire estimate before its buffers, as each column has, and the run
    finishes.
+
+A test that waited on a co-simulator that never started
+   A test of the model bench ran ngspice on a deck whose d_cosim pointed at
+   a missing Icarus image. It returned at once here, but in a CI run it
+   hung for minutes after Icarus said it could not open the file. The log
+   check is now tested on the lines that void a run, and the end-to-end test
+   uses a missing include, which ngspice stops on at once. A real run that
+   hangs this way is ended by its bench's time limit, which fails it.

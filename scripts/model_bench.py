@@ -66,19 +66,25 @@ def compose(deck, folder, header, netlist, stdcells):
     return path
 
 
-def simulate(deck, folder, header, netlist, stdcells, names):
-    path = compose(deck, folder, header, netlist, stdcells)
-    log = path.with_suffix(".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT, timeout=3600)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited {done.returncode} on {deck}; see {log}")
+def check_log(text, deck):
+    """A simulator error, a file it could not open, or co-simulator ports that do
+    not match voids the run, even where ngspice exits 0."""
     for line in text.splitlines():
         if ((re.search(r"\berror\b", line, re.IGNORECASE) and "error_" not in line)
                 or re.search(r"unable to open|mismatched xspice", line, re.IGNORECASE)):
             raise BenchError(f"{deck}: {line.strip()}")
+
+
+def simulate(deck, folder, header, netlist, stdcells, names, timeout=3600):
+    path = compose(deck, folder, header, netlist, stdcells)
+    log = path.with_suffix(".log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT, timeout=timeout)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited {done.returncode} on {deck}; see {log}")
+    check_log(text, deck)
     return figures_of(text, names)
 
 

@@ -176,19 +176,31 @@ def test_compose_puts_the_corner_and_cells_after_the_title(tmp_path):
     assert ".subckt control2" in path.read_text()
 
 
-def test_simulate_fails_on_a_file_the_simulator_cannot_open(tmp_path, monkeypatch):
+@pytest.mark.parametrize("line", [
+    "/work/build/rtl/cosim.vvp: Unable to open input file.",
+    "Instance: a.xcontrol.alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 4/0.",
+    "Error: measure  v_early  find(AT) : out of interval",
+])
+def test_log_that_voids_the_run(line):
+    with pytest.raises(BenchError):
+        model_bench.check_log(f"Circuit: * codes\n{line}\ncode_0 = 25\n", "benches/codes.sp")
+
+
+def test_log_with_error_figures_alone_is_good():
+    model_bench.check_log("error_110_lsb = -0.6\ncopy_error_pct = -0.08\n", "benches/codes.sp")
+
+
+def test_simulate_fails_on_a_missing_include(tmp_path, monkeypatch):
     deck = tmp_path / "benches" / "broken.sp"
     deck.parent.mkdir()
-    deck.write_text("* broken\nR1 a 0 1k\nI1 0 a 1m\nVin in 0 0\nAin [in] [d_in] to_logic\n"
-                    ".model to_logic adc_bridge\nAlogic [d_in] [d_out] logic\n"
-                    ".model logic d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/absent.vvp\"]\n"
-                    ".control\ntran 1n 10n\nlet a = 1\nprint a\n.endc\n.end\n")
+    deck.write_text("* broken\n.include /absent/cells.sp\nR1 a 0 1k\nI1 0 a 1m\n"
+                    ".control\nop\nlet a = 1\nprint a\n.endc\n.end\n")
     for name in ("HEADER", "NETLIST", "CELLS"):
         (tmp_path / name).write_text("* empty\n")
     monkeypatch.setattr(model_bench, "ROOT", tmp_path)
-    with pytest.raises(BenchError, match="Unable to open"):
+    with pytest.raises(BenchError):
         model_bench.simulate("benches/broken.sp", tmp_path, tmp_path / "HEADER", tmp_path / "NETLIST",
-                             tmp_path / "CELLS", ("a",))
+                             tmp_path / "CELLS", ("a",), timeout=60)
 
 
 # ---- the model in Icarus ----
