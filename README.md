@@ -131,7 +131,8 @@ block runs at the corner, on the extracted core:
 
 The offset and delay are interpolated between the six points, so the model
 carries the comparator's slower decisions near the bottom of the range and
-the charge that P's node takes as INT rises. The bench then runs the model
+the offset that grows with INT's peak (about 26 fF on P, following INT,
+would take that charge; no run has checked the cause on its own). The bench then runs the model
 in Icarus over 98 to 202 nA in steps of 0.025 nA (16 points per LSB) and
 prints the INL against the end-point line through the first and last code
 transitions, the DNL against the same line, and the steps in which the code
