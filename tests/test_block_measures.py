@@ -397,9 +397,10 @@ def test_loops_without_an_ammeter_gives_no_margin():
     assert figures.get("phase_margin_deg", 0) == 0
 
 
-def test_loops_positive_feedback_gives_no_margin():
-    figures, _ = run("loops.sp", loops_stand_in(GAINS, flip=("az2",)))
-    assert figures["pm_az2_deg"] == 0
+@pytest.mark.parametrize("name", list(LOOPS))
+def test_loops_positive_feedback_gives_no_margin(name):
+    figures, _ = run("loops.sp", loops_stand_in(GAINS, flip=(name,)))
+    assert figures[f"pm_{name}_deg"] == 0
     assert figures["phase_margin_deg"] == 0
 
 

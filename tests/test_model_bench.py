@@ -82,6 +82,13 @@ def test_flat_ramp_fails():
         model_bench.inl_lsb(ramp(lambda current: 7.5))
 
 
+def test_repeated_current_fails():
+    points = ramp(ideal)
+    points.insert(2000, points[2000])
+    with pytest.raises(BenchError):
+        model_bench.inl_lsb(points)
+
+
 def test_falling_currents_fail():
     with pytest.raises(BenchError):
         model_bench.inl_lsb(list(reversed(ramp(ideal))))
@@ -129,6 +136,11 @@ def test_garbled_ramp_line_fails():
 def test_figures_take_the_printed_values():
     text = "c_int_pf = 6.49e+00\nx = 1\ndelay_ns_1 = -3.5\n"
     assert model_bench.figures_of(text, ("c_int_pf", "delay_ns_1")) == {"c_int_pf": 6.49, "delay_ns_1": -3.5}
+
+
+def test_figures_take_the_last_value_printed():
+    # the ramp bench prints each loop's measures as it goes, and its figures at the end
+    assert model_bench.figures_of("c_int_pf = 1.0\nc_int_pf = 6.49\n", ("c_int_pf",)) == {"c_int_pf": 6.49}
 
 
 def test_missing_figure_fails():
