@@ -389,7 +389,9 @@ SI droop
    A copy held for 2 ms moves by -0.0001 % at typical, -0.0040 % at
    slow_cold and -0.0078 % at fast_hot, against 0.05 % (``si_hold``, SI cell
    extracted; run with ``signoff sim signoff/dualslope.toml si_hold --corner
-   typical,slow_cold,fast_hot`` on the circuits of commit 4e4638b).
+   typical,slow_cold,fast_hot`` from the working tree just before commit
+   4e4638b, whose circuits and layouts it shares; the fast_hot figure is
+   also the CI run's).
 
 Pixel retention
    The stored level of a pixel at 148 nA droops by 0.0017 mV/ms at
@@ -405,7 +407,8 @@ Pixel retention
 MIM area
    A column holds 4,740 um2 of MIM in its core (C_INT 4,256, C_G 307, the
    two well and bias holds 128, the comparator's coupling 49) and 21,760 um2
-   in its 128 pixels. The kit's recommended total MIM area per chip (rule
+   in its 128 pixels, summed from the drawn core and the pixel schematic,
+   which are unchanged since commit 51581a9. The kit's recommended total MIM area per chip (rule
    MIM.gR, 174,800 um2) is therefore reached at about 7 columns, and any
    wider array exceeds it.
 
@@ -419,12 +422,16 @@ Below the range at slow_cold
    At slow_cold a current just below 100 nA converts to 1 without the
    overflow flag. The comparator takes 26 ns to decide after STROBE falls
    when INT already sits below V_M, which with the logic's 1 ns is just over
-   a clock (model bench at slow_cold, core extracted, ``make model-records``
-   at commit 4e4638b). Codes within the range are not affected.
+   a clock (model bench at slow_cold, core extracted, in the CI run of
+   commit 4e4638b and in ``make model-records`` at that commit). Codes
+   within the range carry the same delay as an offset of under one count
+   there, and stay within their rows.
 
 Gain at fast_hot
-   Codes read up to about 2.4 LSB low at the top of the range at fast_hot.
-   The ramp block run shows INT's offset growing with the peak there, by
-   about 0.48 % of the peak, which is the share of charge that some 26 fF
-   on P would take as it follows INT. The model carries it, and the sweep
-   against the model is in "Corners, crossings and mismatch".
+   Codes read up to about 2.4 LSB low at the top of the range at fast_hot
+   (code bench, CI run of 4e4638b). The ramp block run of the model bench in
+   that run shows INT's offset growing with the peak there, by about 0.48 %
+   of the peak, which is the share of charge that some 26 fF on P would
+   take as it follows INT. No run has checked that cause on its own. The
+   model carries the offset, and the sweep against the model is in
+   "Corners, crossings and mismatch".

@@ -231,8 +231,10 @@ otherwise, and the crossings and sweeps named here are recorded in
        benches of the comparator, the toggle (``steer``) and the P cliff
        still feed N, and the first two also P, from bench current sources
        in place of the SI cell and the cascode; the code and whole-circuit
-       benches use the real blocks.
-     - ``comparator``, ``steer``, ``pcliff``
+       benches use the real blocks. The model's ramp runs feed N the same
+       way, with the real cascode on P, and the agreement bench compares
+       the model with the real blocks.
+     - ``comparator``, ``steer``, ``pcliff``, ``ramp`` (in ``model``)
    * - 23
      - The photocurrent source sat inside the pixel subcircuit.
      - margin
@@ -314,8 +316,9 @@ reviewer had raised. Its figures are from ``make model-records`` at commit
        falls, with INT below V_M, takes 26 ns there, and with the logic's
        1 ns it lands after the first synchroniser edge.
      - margin
-     - None yet. In-range codes are right, because the same delay offsets
-       every code by under one count at slow_cold. The datasheet states the
+     - None yet. In-range codes stay within their rows, because the same
+       delay is an offset of under one count on every code at slow_cold.
+       The datasheet states the
        case. A faster release of the first stage, or a STROBE that falls a
        clock early, might mend it. Neither has been tried.
      - ``model`` bench (its first transition is to code 2 at slow_cold);

@@ -373,6 +373,17 @@ Verilator stopped on a width
    its 64-bit unknown check. An explicit cast builds in both simulators,
    and Icarus prints the same lines as before.
 
+The logic bench ran Verilator's bench under vvp
+   The first ``make logic`` with Verilator handed its executable to vvp,
+   which exited 1. The bench script now runs ``.vvp`` images under vvp and
+   any other image as an executable, and a test covers each.
+
+An unknown in the model bench that was not there
+   Icarus's ``$isunknown`` on the concatenation of the model's code and
+   flag reported 19 unknowns although both were known, as it had on the
+   SAMPLE outputs of the control. The model bench tests each output on its
+   own.
+
 The ramp bench stopped at slow_cold
    With one control line from the bench's sources to the buffers of all six
    copies, and 200 ps edges, the ramp bench stopped at slow_cold with

@@ -108,7 +108,7 @@ under a plate. The figures are from the CI run named under Results (the
 
 ![The drawn core: SI cell at the bottom, toggle with C_INT, comparator at the top](doc/plots/core.png)
 
-The picture is made by `make plots` (`layout/core_plot.py`).
+The picture is made by `layout/core_plot.py`, which `make plots` runs.
 
 ## The column model
 
@@ -132,8 +132,13 @@ block runs at the corner, on the extracted core:
 The offset and delay are interpolated between the six points, so the model
 carries the comparator's slower decisions near the bottom of the range and
 the offset that grows with INT's peak (about 26 fF on P, following INT,
-would take that charge; no run has checked the cause on its own). The bench then runs the model
-in Icarus over 98 to 202 nA in steps of 0.025 nA (16 points per LSB) and
+would take that charge; no run has checked the cause on its own). In the
+ramp runs the pixel current enters the column line from a bench source,
+and N carries an ideal 100 nA in place of the SI cell, as in the comparator
+bench, so that the copy's own error stays with the SI cell's run. The
+agreement bench holds the model against the real blocks. The bench then
+runs the model in Icarus over 98 to 202 nA in steps of 0.025 nA (16 points
+per LSB) and
 prints the INL against the end-point line through the first and last code
 transitions, the DNL against the same line, and the steps in which the code
 falls. The agreement bench (`agree`) converts 110, 150 and 190 nA on the
@@ -247,7 +252,9 @@ CPU (5,580 s user and 54 s system). On a 2-core machine that comes to about
 pending list, printed the same table in 22.6 minutes, with 21.3 minutes of
 sign-off and 119.9 core-minutes of CPU (7,129 s user and 66 s system), so
 the CPU time varies by a quarter from run to run on this machine. At that
-figure a 2-core machine would take about an hour.
+figure a 2-core machine would take about an hour. Later runs with the same
+figures took 103.9 core-minutes (commit f57dbde) and 123.3 (commit
+b943ddd, 24.5 minutes of wall time).
 
 ## Notes for arrays
 
