@@ -44,7 +44,8 @@ Cw_col col 0 0.3p
 Xcas vdd 0 col p vdd test col_cascode
 Cw_p p 0 10f
 Icopy n 0 100n
-* N's 10 fF wire and about 10 fF of the SI cell's drain, estimated
+* N's 10 fF wire, and up to 10 fF for the SI cell's drains and wiring (its
+* extracted wiring on N is about 2 fF)
 Cn n 0 20f
 Xtog vdd 0 p n int vtl pst nst busy cmp vtl toggle
 Xcmp vdd 0 int vtl az stb cmp y1 y1 y2 y2 comparator
