@@ -17,11 +17,11 @@ RAMP_POINTS = 6
 
 # Clock edge to the steering switches, plus CMP to the synchroniser. The
 # product's logic switches about 1 ns after its edge, with the 1 ns edges that
-# the block runs give their sources. The co-simulated codes bench adds the
-# 10 ns delay of d_cosim, and sees CMP through 10 kOhm and 20 fF and a bridge
-# of 1 ns: 10 + 1.2 ns.
+# the block runs give their sources. The co-simulated codes bench has the same
+# 1 ns from d_cosim, and sees CMP through 10 kOhm and 20 fF and a bridge of
+# 0.1 ns: 1 + 0.3 ns.
 PRODUCT_CONTROL_DELAY = 1e-9
-COSIM_CONTROL_DELAY = 11.2e-9
+COSIM_CONTROL_DELAY = 1.3e-9
 
 
 class BenchError(Exception):

@@ -235,7 +235,7 @@ def test_model_with_a_bad_parameter_file_fails(image, name):
         model_bench.run_model(image, params, 110.0, 110.0, 1.0)
 
 
-def records(tmp_path, corner="slow_cold", codes=(25, 127, 230, 255)):
+def records(tmp_path, corner="slow_cold", codes=(25, 127, 230, 255), currents=(110, 150, 190, 200)):
     """A model run folder with ideal figures and one recorded code-bench run."""
     models = tmp_path / "model"
     (models / "spec" / "model" / corner).mkdir(parents=True)
@@ -243,16 +243,17 @@ def records(tmp_path, corner="slow_cold", codes=(25, 127, 230, 255)):
     (models / "spec" / "model" / corner / "model.params").write_text(ideal_params)
     run = tmp_path / "sweep" / f"{corner}-110" / "spec" / "codes" / f"{corner}_i0_110_i1_150"
     run.mkdir(parents=True)
-    lines = [f"current_{k}_na = {current}" for k, current in enumerate((110, 150, 190, 200))]
+    lines = [f"current_{k}_na = {current}" for k, current in enumerate(currents)]
     lines += [f"code_{k} = {code}" for k, code in enumerate(codes)]
     (run / "run.log").write_text("\n".join(lines) + "\n")
     return models, tmp_path / "sweep"
 
 
 def test_compare_gives_the_model_code_beside_the_transistor_code(tmp_path):
-    # 11.2 ns of control delay adds 0.45 count: 25.6 + 0.45 and 230.4 + 0.45 floor to 26 and 230
-    rows = model_bench.compare(*records(tmp_path))
-    assert rows == [("slow_cold", 110.0, 25, 26), ("slow_cold", 150.0, 127, 128),
+    # 1.3 ns of control delay adds 0.052 count: 127.97 + 0.052 floors to 128, and
+    # 25.6 + 0.052 and 230.4 + 0.052 to 25 and 230
+    rows = model_bench.compare(*records(tmp_path, currents=(110, 149.99, 190, 200)))
+    assert rows == [("slow_cold", 110.0, 25, 25), ("slow_cold", 149.99, 127, 128),
                     ("slow_cold", 190.0, 230, 230), ("slow_cold", 200.0, 255, 255)]
 
 

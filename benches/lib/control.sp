@@ -8,18 +8,17 @@
 + SAMPLE0 SAMPLE1 SAMPLE_PARK AZ STROBE PSTEER NSTEER SEL0_N SEL1_N VALID
 + CODE0_0 CODE0_1 CODE0_2 CODE0_3 CODE0_4 CODE0_5 CODE0_6 CODE0_7 OVF0
 + CODE1_0 CODE1_1 CODE1_2 CODE1_3 CODE1_4 CODE1_5 CODE1_6 CODE1_7 OVF1
-.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
+* CMP reaches the synchroniser 0.1 ns after it crosses half the rail, as a
+* flip-flop's input sees its wire; the bridges' default of 1 ns would be a
+* tenth of a count on every code.
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
 * The logic's outputs rise in 1 ns, as a flip-flop driving its wire to the
 * kit buffer does; 100 ps edges stalled the time step at fast_hot.
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-* d_cosim cannot step back. When Icarus answers a clock edge more than its
-* delay after the edge, it cuts ngspice's step back to the edge, and a step
-* rejected there then lands before the edge ("time reversal in Icarus Shim",
-* seen at slow_cold). With a delay of 10 ns, the longest step of the code
-* benches, no step is ever cut. The control's outputs then reach the column
-* 10 ns after each edge, against about 1 ns in the product, which adds 0.4 LSB
-* to every code of these benches.
-.model logic d_cosim simulation="ivlng" delay=10n sim_args=["$ROOT/build/rtl/cosim.vvp"]
+* The logic's outputs follow each clock edge by 1 ns, as the product's
+* flip-flops do. d_cosim cannot step back: see clock_reset for how no step
+* has to be cut back to an edge.
+.model logic d_cosim simulation="ivlng" delay=1n sim_args=["$ROOT/build/rtl/cosim.vvp"]
 
 * vectors are listed most significant bit first
 * estimated wire from each comparator to the logic's synchroniser input; it
@@ -52,4 +51,15 @@ Aclock VSS CLK counter_clock
 + duty_cycle=0.5 init_phase=36 rise_delay=1p fall_delay=1p
 Vreset reset_src VSS pwl(0 0 {release} 0 {release+1n} {vdd})
 Rreset reset_src RST_N 50
+
+* Every rising edge is a time point of the analog solver. d_cosim runs Icarus
+* only on an accepted step, so without these points a step that crossed an
+* edge ended up to 10 ns after it. Where the logic answered that edge more
+* than its 1 ns delay back, d_cosim cut the step back to the edge, and a cut
+* step rejected once more landed before the edge that Icarus had already
+* passed ("time reversal in Icarus Shim", at slow_cold on the first edge after
+* reset). A sawtooth that repeats every clock puts a breakpoint on each edge;
+* it drives nothing but its own load.
+Vedge edge_mark VSS pwl(0 0 10n 0 35n 1 r=10n)
+Redge edge_mark VSS 1Meg
 .ends clock_reset
