@@ -129,7 +129,10 @@ module converter_control #(
     end
   end
 
-  // AZ opens one clock before the fixed time so that STROBE never pulls on INT
+  // AZ opens one clock before the fixed time so that STROBE never pulls on INT.
+  // STROBE ends one clock before the fixed time does, so that the first stage
+  // has left its clamp by the first clock of the fixed current: released on
+  // that clock, it took up to 29 ns to decide a current just below the range.
   phase_t     next_phase;
   logic [9:0] next_tick;
   always_comb begin
@@ -164,7 +167,7 @@ module converter_control #(
       sample      <= next_sample;
       sample_park <= ~|next_sample;
       az          <= ~next_converting;
-      strobe      <= (next_phase == INTEGRATING);
+      strobe      <= (next_phase == INTEGRATING) && (next_tick != 10'(FIXED_TIME - 1));
       psteer      <= (next_phase == INTEGRATING);
       nsteer      <= (next_phase == INTEGRATING) || (next_phase == DISCHARGING);
       row_select  <= 1'b1;

@@ -13,7 +13,7 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 I_REF = 100e-9
 RAMP_FROM_NA, RAMP_TO_NA, RAMP_STEP_NA = 98.0, 202.0, 0.025
-RAMP_POINTS = 6
+RAMP_POINTS = 8
 
 # Clock edge to the steering switches, plus CMP to the synchroniser. The
 # product's logic switches about 1 ns after its edge, with the 1 ns edges that

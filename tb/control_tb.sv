@@ -102,16 +102,30 @@ module control_tb;
       end
     end
 
-  // AZ and STROBE around each rising edge
+  // AZ, STROBE and PSTEER around each rising edge
   // STROBE may rise only on an edge before which AZ was already open, and AZ
-  // may close only on an edge before which STROBE was already low. Both
-  // change on the same edges, so a check between edges cannot see the lead.
+  // may close only on an edge before which STROBE was already low. STROBE
+  // falls exactly one clock before PSTEER does. They change on the same
+  // edges, so a check between edges cannot see the lead.
+  int clocks_since_strobe = -1;
   always @(posedge clk)
     if (rst_n) begin
-      logic az_before, strobe_before;
+      logic az_before, strobe_before, psteer_before;
       az_before = az;
       strobe_before = strobe;
+      psteer_before = psteer;
       #(PERIOD / 4);
+      if (strobe_before && !strobe)
+        clocks_since_strobe = 0;
+      else if (clocks_since_strobe >= 0)
+        clocks_since_strobe++;
+      if (psteer_before && !psteer) begin
+        if (clocks_since_strobe != 1) begin
+          failures++;
+          $display("FAIL t=%0t: PSTEER fell %0d clocks after STROBE, not one", $time, clocks_since_strobe);
+        end
+        clocks_since_strobe = -1;
+      end
       if (strobe && !strobe_before && az_before) begin
         failures++;
         $display("FAIL t=%0t: STROBE rose on the edge that opened AZ", $time);

@@ -20,6 +20,7 @@ LOGIC_CASES = {
     "count_start_early": (("control_tb",), "failures", "150.1 nA gave code 128 "),
     "sync_code_reset": (("control_tb",), "unknown_outputs", "before the first clock edge"),
     "no_az_lead": (("control_tb",), "failures", "STROBE rose on the edge that opened AZ"),
+    "strobe_with_psteer": (("control_tb",), "failures", "PSTEER fell 0 clocks after STROBE, not one"),
 }
 
 # the top bench's cases run in test_top_measures

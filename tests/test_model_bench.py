@@ -175,7 +175,7 @@ def test_parameters_in_the_model_units():
     assert float(values["control_delay"][0]) == pytest.approx(1e-9)
     points = [[float(field) for field in line.split()[1:]] for line in lines if line.startswith("point")]
     assert points[0] == pytest.approx([0.02, 4e-9, -1e-4])
-    assert points[-1] == pytest.approx([0.12, 9e-9, -6e-4])
+    assert points[-1] == pytest.approx([0.16, 11e-9, -8e-4])
 
 
 def test_compose_puts_the_corner_and_cells_after_the_title(tmp_path):

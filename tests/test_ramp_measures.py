@@ -3,11 +3,13 @@ import pytest
 
 from bench_harness import run
 
-CURRENTS = (99.2188e-9, 100.5859e-9, 103.125e-9, 125e-9, 162.5e-9, 197.6563e-9)
+CURRENTS = (99.2188e-9, 99.8047e-9, 100.1953e-9, 100.5859e-9, 103.125e-9, 125e-9, 162.5e-9,
+            197.6563e-9)
+COPIES = len(CURRENTS)
 V_M = 0.47
 C_INT = 6.4e-12
 SLOPE = 100e-9 / C_INT          # V/s in the fixed current
-T_FIX, T_FC = 2.4e-6, 8.8e-6
+T_FIX, T_STROBE, T_FC = 2.4e-6, 8.775e-6, 8.8e-6
 
 
 def copy(k, offset, delay, fall=True):
@@ -22,20 +24,20 @@ def copy(k, offset, delay, fall=True):
         t_cross = T_FC
         fall_int = f"{T_FC + 100e-9:.6e} {peak - SLOPE * 100e-9:.9f}"
     t_cmp = t_cross + delay
-    cmp = (f"0 1.2 {T_FC + 1e-9:.6e} 1.2 {t_cmp - 0.5e-9:.6e} 1.2 {t_cmp + 0.5e-9:.6e} 0 16u 0"
+    cmp = (f"0 1.2 {T_STROBE:.6e} 1.2 {t_cmp - 0.5e-9:.6e} 1.2 {t_cmp + 0.5e-9:.6e} 0 16u 0"
            if fall else "0 1.2 16u 1.2")
     return (f"Vint{k} int{k} 0 pwl(0 {V_M} {T_FIX:.6e} {V_M} {T_FC:.6e} {peak:.9f} "
             f"{fall_int} 16u {V_M if peak > V_M else peak - SLOPE * 100e-9:.9f})\n"
             f"Vcmp{k} cmp{k} 0 pwl({cmp})\n")
 
 
-def stand_in(offsets, delays, falls=(True,) * 6):
+def stand_in(offsets, delays, falls=(True,) * COPIES):
     return ".csparam vhalf=0.6\n" + "".join(
-        copy(k, offsets[k - 1], delays[k - 1], falls[k - 1]) for k in range(1, 7)) + ".tran 1n 16u\n"
+        copy(k, offsets[k - 1], delays[k - 1], falls[k - 1]) for k in range(1, COPIES + 1)) + ".tran 1n 16u\n"
 
 
-OFFSETS = (-0.28e-3, -0.3e-3, -0.32e-3, -0.43e-3, -0.57e-3, -0.69e-3)
-DELAYS = (7e-9, 11e-9, 3.5e-9, 5.5e-9, -6e-9, 4.8e-9)
+OFFSETS = (-0.28e-3, -0.29e-3, 0.02e-3, -0.3e-3, -0.32e-3, -0.43e-3, -0.57e-3, -0.69e-3)
+DELAYS = (7e-9, 9e-9, 13e-9, 11e-9, 3.5e-9, 5.5e-9, -6e-9, 4.8e-9)
 
 
 def test_c_int_from_the_longest_discharge():
@@ -45,7 +47,7 @@ def test_c_int_from_the_longest_discharge():
 
 def test_offsets_delays_and_trip_point_of_each_copy():
     figures, _ = run("ramp.sp", stand_in(OFFSETS, DELAYS))
-    for k in range(1, 7):
+    for k in range(1, COPIES + 1):
         overdrive = (CURRENTS[k - 1] - 100e-9) * (T_FC - T_FIX) / C_INT
         assert figures[f"overdrive_mv_{k}"] == pytest.approx(1000 * overdrive, rel=1e-3)
         assert figures[f"offset_mv_{k}"] == pytest.approx(1000 * OFFSETS[k - 1], abs=0.01)
@@ -55,13 +57,13 @@ def test_offsets_delays_and_trip_point_of_each_copy():
 
 def test_copies_are_not_swapped():
     # the second copy's peak stays above V_M with the largest offset here
-    offsets = (-0.5e-3, -0.1e-3, -0.2e-3, -0.3e-3, -0.35e-3, -0.4e-3)
-    figures, _ = run("ramp.sp", stand_in(offsets[:1] + tuple(reversed(offsets[1:])),
-                                         DELAYS[:1] + tuple(reversed(DELAYS[1:]))))
-    assert figures["offset_mv_2"] == pytest.approx(-0.4, abs=0.01)
-    assert figures["offset_mv_6"] == pytest.approx(-0.1, abs=0.01)
-    assert figures["delay_ns_2"] == pytest.approx(4.8, abs=0.3)
-    assert figures["delay_ns_6"] == pytest.approx(11.0, abs=0.3)
+    offsets = (-0.5e-3, -0.6e-3, 0.3e-3, -0.1e-3, -0.2e-3, -0.3e-3, -0.35e-3, -0.4e-3)
+    figures, _ = run("ramp.sp", stand_in(offsets[:3] + tuple(reversed(offsets[3:])),
+                                         DELAYS[:3] + tuple(reversed(DELAYS[3:]))))
+    assert figures["offset_mv_4"] == pytest.approx(-0.4, abs=0.01)
+    assert figures["offset_mv_8"] == pytest.approx(-0.1, abs=0.01)
+    assert figures["delay_ns_4"] == pytest.approx(4.8, abs=0.3)
+    assert figures["delay_ns_8"] == pytest.approx(11.0, abs=0.3)
 
 
 def test_delay_below_the_range_counts_from_the_release():
@@ -71,8 +73,9 @@ def test_delay_below_the_range_counts_from_the_release():
 
 
 def test_copy_whose_comparator_never_falls_prints_no_delay():
-    figures, output = run("ramp.sp", stand_in(OFFSETS, DELAYS, falls=(True, True, False, True, True, True)))
-    assert "delay_ns_3" not in figures
+    falls = (True,) * 4 + (False,) + (True,) * 3
+    figures, output = run("ramp.sp", stand_in(OFFSETS, DELAYS, falls=falls))
+    assert "delay_ns_5" not in figures
     assert "CMP never falls" in output
 
 
@@ -85,6 +88,23 @@ def test_fall_before_the_fixed_current_is_not_the_crossing():
 
 
 def test_without_the_longest_copy_no_capacitance():
-    text = stand_in(OFFSETS, DELAYS).replace("Vint6 int6 0", "Vint6 other6 0")
+    text = stand_in(OFFSETS, DELAYS).replace("Vint8 int8 0", "Vint8 other8 0")
     figures, _ = run("ramp.sp", text)
     assert "c_int_pf" not in figures
+
+
+def test_decision_in_the_last_clock_of_the_fixed_time_is_a_negative_delay():
+    # STROBE is released a clock before the fixed current, so a copy below the
+    # range may fall before the fixed current starts
+    figures, _ = run("ramp.sp", stand_in(OFFSETS, (-12e-9, -4e-9) + DELAYS[2:]))
+    assert figures["delay_ns_1"] == pytest.approx(-12.0, abs=0.3)
+    assert figures["delay_ns_2"] == pytest.approx(-4.0, abs=0.3)
+
+
+def test_fall_before_the_strobe_release_is_not_the_decision():
+    # CMP falls 50 ns before STROBE is released and stays low
+    text = stand_in(OFFSETS, DELAYS).replace(
+        "Vcmp1 cmp1 0 pwl(", "Vcmp1 cmp1 0 pwl(0 1.2 8.725u 1.2 8.726u 0 16u 0) $ ")
+    figures, output = run("ramp.sp", text)
+    assert "delay_ns_1" not in figures
+    assert "copy 1: CMP never falls" in output

@@ -1,7 +1,7 @@
 * Control of one row conversion as PWL levels, for benches without the logic
 * SAMPLE moves from the parking cell to the column cell at 1 us and back at
 * 5 us. Reset runs to 7.4 us with AZ open from 7.375 us, the fixed time to
-* 13.8 us, and the fixed current to 20.4 us. Edges take 1 ns, as the logic's
+* 13.8 us with STROBE released at 13.775 us, and the fixed current to 20.4 us. Edges take 1 ns, as the logic's
 * outputs do, and every line has 1 kOhm of source and 10 fF of wire: with
 * 100 ps edges from 50 Ohm one sample of colmatch stopped at slow_cold with
 * "timestep too small" on a buffer's output.
@@ -15,7 +15,7 @@ Cpark PARK VSS 10f
 Vaz az_src VSS pwl(0 {vdd} 7.375u {vdd} 7.376u 0 20.4u 0 20.401u {vdd})
 Raz az_src AZ 1k
 Caz AZ VSS 10f
-Vstrobe strobe_src VSS pwl(0 0 7.4u 0 7.401u {vdd} 13.8u {vdd} 13.801u 0)
+Vstrobe strobe_src VSS pwl(0 0 7.4u 0 7.401u {vdd} 13.775u {vdd} 13.776u 0)
 Rstrobe strobe_src STROBE 1k
 Cstrobe STROBE VSS 10f
 Vpsteer psteer_src VSS pwl(0 0 7.4u 0 7.401u {vdd} 13.8u {vdd} 13.801u 0)
