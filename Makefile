@@ -108,7 +108,7 @@ clean:
 
 # ---- layout ----
 
-LAYOUT_CELLS := si_cell toggle comparator
+LAYOUT_CELLS := col_cascode si_cell toggle comparator
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: gds plots

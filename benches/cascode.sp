@@ -25,7 +25,9 @@ ccol col 0 0.4p
 vtest testin 0 0
 xtestbuf test testin vdd 0 sg13g2_buf_1
 vtesti vdd testi 0
-xcas vdd 0 col p testi test col_cascode
+* P on VTL, which is left open, so that P's current flows only through vam
+xpstbuf pst testin vdd 0 sg13g2_buf_1
+xcas vdd 0 col p int vtl pst testi test col_cascode
 
 * P forced over the integrating swing, through an ammeter (vam)
 vp pforce 0 dc 0.53 ac 1

@@ -11,14 +11,15 @@ Xbstb stb 0 vdd 0 sg13g2_buf_1
 Xbpst pst 0 vdd 0 sg13g2_buf_1
 Xbnst nst 0 vdd 0 sg13g2_buf_1
 Xbbusy busy 0 vdd 0 sg13g2_buf_1
+Xbtest test 0 vdd 0 sg13g2_buf_1
 
-* pixel current and SI copy, both steered into VTL
-Ipix vdd p 150n
+* pixel current through the column cascode and SI copy, both steered into VTL
+Ipix vdd col 150n
 Icopy n 0 100n
-Cp p 0 20f
 Cn n 0 20f
 
-Xtog vdd 0 p n int vtl pst nst busy cmp vtlg toggle
+Xcas vdd 0 col p int vtl pst vdd test col_cascode
+Xtog vdd 0 n int vtl nst busy cmp vtlg toggle
 Xcmp vdd 0 int vtl az stb cmp y1 y1f y2 y2f comparator
 Xff q q_b 0 cmp vdd vdd 0 sg13g2_dfrbp_1
 .ends reset_point
@@ -32,14 +33,15 @@ Xbaz az vdd vdd 0 sg13g2_buf_1
 Xbstb stb 0 vdd 0 sg13g2_buf_1
 Xbpst pst 0 vdd 0 sg13g2_buf_1
 Xbnst nst 0 vdd 0 sg13g2_buf_1
+Xbtest test 0 vdd 0 sg13g2_buf_1
 
 Iref 0 iref 100n
 Cline iref 0 0.2p
-Ipix vdd p 150n
-Cp p 0 20f
+Ipix vdd col 150n
 
 Xsi vdd 0 iref n smp busy nf si_cell
-Xtog vdd 0 p n int vtl pst nst busy cmp vtl toggle
+Xcas vdd 0 col p int vtl pst vdd test col_cascode
+Xtog vdd 0 n int vtl nst busy cmp vtl toggle
 Xcmp vdd 0 int vtl az stb cmp y1 y1 y2 y2 comparator
 Xff q q_b 0 cmp vdd vdd 0 sg13g2_dfrbp_1
 .ends si_point

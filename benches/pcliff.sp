@@ -26,12 +26,12 @@ Xbbusy busy 0 vdd 0 sg13g2_buf_1
 Itest vdd testi 200n
 Ctest testi 0 0.1p
 Ccol col 0 0.3p
-Xcas vdd 0 col p testi test col_cascode
+Xcas vdd 0 col p int vtl fix testi test col_cascode
 Icopy n 0 100n
 Cn n 0 20f
 
 * fixed time: P and N on INT, the comparator strobed
-Xtog vdd 0 p n int vtl fix fix busy cmp vtl toggle
+Xtog vdd 0 n int vtl fix busy cmp vtl toggle
 Xcmp vdd 0 int vtl az fix cmp y1 y1 y2 y2 comparator
 Xff q q_b 0 cmp vdd vdd 0 sg13g2_dfrbp_1
 
@@ -43,9 +43,9 @@ Xboff off 0 vdd 0 sg13g2_buf_1
 Itest2 vdd testi2 200n
 Ctest2 testi2 0 0.1p
 Ccol2 col2 0 0.3p
-Xcas2 vdd 0 col2 p2 testi2 test2 col_cascode
+Xcas2 vdd 0 col2 p2 int2 vtl2 on testi2 test2 col_cascode
 Icopy2 n2 0 100n
-Xtog2 vdd 0 p2 n2 int2 vtl2 on off off cmp2 vtl2 toggle
+Xtog2 vdd 0 n2 int2 vtl2 off off cmp2 vtl2 toggle
 Rcmp2 vdd cmp2 10k
 Vforce force 0 0.45
 Rforce force forced 1k

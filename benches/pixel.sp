@@ -39,7 +39,9 @@ ccol col 0 0.4p
 * column cascode into P, held near 0.6 V by a 20 kOhm source
 vtest testin 0 0
 xtestbuf test testin vdd 0 sg13g2_buf_1
-xcas vdd 0 col p vdd test col_cascode
+* P on VTL, which is left open, so that P's current flows only through vam
+xpstbuf pst testin vdd 0 sg13g2_buf_1
+xcas vdd 0 col p int vtl pst vdd test col_cascode
 * vam is an ammeter
 vam p pm 0
 rp pm pref 20k

@@ -41,13 +41,14 @@ Cw_nst nst 0 15f
 Cw_cmp cmp 0 10f
 Ipix vdd col {ipix}
 Cw_col col 0 0.3p
-Xcas vdd 0 col p vdd test col_cascode
-Cw_p p 0 10f
+Xcas vdd 0 col p int vtl pst vdd test col_cascode
+Cw_int int 0 10f
+Cw_vtl vtl 0 10f
 Icopy n 0 100n
 * N's 10 fF wire, and up to 10 fF for the SI cell's drains and wiring (its
 * extracted wiring on N is about 2 fF)
 Cn n 0 20f
-Xtog vdd 0 p n int vtl pst nst busy cmp vtl toggle
+Xtog vdd 0 n int vtl nst busy cmp vtl toggle
 Xcmp vdd 0 int vtl az stb cmp y1 y1 y2 y2 comparator
 Xff q q_b 0 cmp vdd vdd 0 sg13g2_dfrbp_1
 .ends ramp_copy

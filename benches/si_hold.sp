@@ -31,7 +31,7 @@ Xpark vdd 0 iref n_park s_park busy_park n_park si_cell
 Xcell vdd 0 iref n_cell s_cell busy_cell n_cell si_cell
 Vam n_toggle n_cell 0
 Cw_n n_toggle 0 10f
-Xcell_toggle vdd 0 p_cell n_toggle int vtl idle idle busy_cell cmp vtl toggle
+Xcell_toggle vdd 0 n_toggle int vtl idle busy_cell cmp vtl toggle
 Rcmp vdd cmp 10k
 
 * idle held gate and floating INT start near their level to help the operating point

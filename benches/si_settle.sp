@@ -37,7 +37,7 @@ Xpark vdd 0 iref n_park s_park busy_park n_park si_cell
 
 * neighbour column, replica gate joined to VTL as in the column
 Xneigh vdd 0 iref n_neigh s_neigh busy_neigh n_neigh si_cell
-Xneigh_toggle vdd 0 p_neigh n_neigh int_neigh vtl_neigh idle idle busy_neigh cmp_neigh vtl_neigh toggle
+Xneigh_toggle vdd 0 n_neigh int_neigh vtl_neigh idle busy_neigh cmp_neigh vtl_neigh toggle
 Rcmp_neigh vdd cmp_neigh 10k
 Cw_n_neigh n_neigh 0 10f
 
@@ -47,7 +47,7 @@ Cw_n_neigh n_neigh 0 10f
 Xcell vdd 0 iref n_cell s_cell busy_cell n_cell si_cell
 Vam n_toggle n_cell 0
 Cw_n n_toggle 0 10f
-Xcell_toggle vdd 0 p_cell n_toggle int vtl idle idle busy_cell cmp vtl toggle
+Xcell_toggle vdd 0 n_toggle int vtl idle busy_cell cmp vtl toggle
 Rcmp vdd cmp 10k
 
 * idle held gates and floating INT nets start near their level to help the

@@ -1,4 +1,5 @@
-* Steering injection: charge that the P and N switches put onto INT at the fixed-time edges
+* Steering injection: charge that the P and N switches put onto INT at the fixed-time edges,
+* with P's pair at the column cascode's drain
 
 .param tedge=200p
 .param taz=1.375u tstb=1.385u tfix=1.4u tfc=2.4u
@@ -28,17 +29,19 @@ Xbstb stb stb_in vdd 0 sg13g2_buf_1
 Xbpst pst pst_in vdd 0 sg13g2_buf_1
 Xbnst nst nst_in vdd 0 sg13g2_buf_1
 Xbbusy busy 0 vdd 0 sg13g2_buf_1
+Xbtest test 0 vdd 0 sg13g2_buf_1
 
 * equal currents on P and N, so INT holds still in the fixed time
 * Vn_am is an ammeter only. After the fixed time N alone ramps INT down, and its
 * current over the slope gives C_INT at this corner.
-Ipix vdd p 100n
-Cp p 0 20f
+Ipix vdd col 100n
+Ccol col 0 0.3p
 Icopy ncs 0 100n
 Vn_am n ncs 0
 Cn n 0 20f
 
-Xtog vdd 0 p n int vtl pst nst busy cmp vtl toggle
+Xcas vdd 0 col p int vtl pst vdd test col_cascode
+Xtog vdd 0 n int vtl nst busy cmp vtl toggle
 Xcmp vdd 0 int vtl az stb cmp y1 y1 y2 y2 comparator
 Xff q q_b 0 cmp vdd vdd 0 sg13g2_dfrbp_1
 

@@ -7,10 +7,6 @@ REPLICA_N_W = "0.8u"
 REPLICA_P_W = "1.05u"
 REPLICA_L = "1u"
 
-# P steering pair, widened against the P cliff at slow_cold
-P_SWITCH_W = "1u"
-P_SWITCH_L = "0.13u"
-
 OUT = "build/gds/toggle.gds"
 WIDTH = 20.0
 
@@ -201,7 +197,7 @@ def rail_label(net, y):
 RISER_X = {
     "VSS": 0.9, "VDD": 1.4, "VTLG": 1.9, "CMP": 2.4, "BUSY": 2.9,
     "NSTEER": 14.4, "nsel": 14.9, "nsel_b": 15.4, "gate_nint": 15.9, "gate_nvtl": 16.4,
-    "VTL": 16.9, "PSTEER": 17.4, "psteer_b": 17.9, "gate_pint": 18.4, "gate_pvtl": 18.9,
+    "VTL": 16.9,
 }
 
 # C_INT, four quarters stacked with one Metal5 plate on VSS
@@ -227,10 +223,10 @@ via("v4", RISER_X["VSS"], cint_top - 0.3)
 extra_riser_ends["VSS"] = [cint_top - 0.3]
 
 y = island_y + 0.82 + 0.5
-y = channel("sd_nC", y, ["INT", "P", "VTL", "N"])
+y = channel("sd_nC", y, ["INT", "VTL", "N"])
 row_nc = Row(y + 0.75, "above")
 y = row_nc.y + 1.0 + 0.75
-y = channel("g_nC", y, ["gate_pint", "gate_pvtl", "gate_nint", "gate_nvtl"])
+y = channel("g_nC", y, ["gate_nint", "gate_nvtl"])
 y += 0.3
 rail("VSS", y, "ptap1")
 y += 1.4
@@ -251,23 +247,21 @@ rail("VDD", y, "ntap1")
 y += 1.6
 
 # replica, mirrored against the comparator's first inverter across the shared edge
-y = channel("g_pA", y, ["gate_pint", "gate_pvtl", "psteer_b", "PSTEER", "VTLG"])
+y = channel("g_pA", y, ["VTLG"])
 row_pa = Row(y + 0.75, "below")
 y = row_pa.y + 1.05 + 0.75
-y = channel("sd_pA", y, ["gate_pvtl", "pv_mid", "gate_pint", "pi_mid", "psteer_b", "VTL", "VDD"])
+y = channel("sd_pA", y, ["VTL", "VDD"])
 nwell_top = tracks["sd_pA"]["VDD"] + 0.5
 y += 0.3
-y = channel("sd_nA", y, ["gate_pvtl", "gate_pint", "psteer_b", "VTL", "VSS"])
+y = channel("sd_nA", y, ["VTL", "VSS"])
 row_na = Row(y + 0.75, "above")
 y = row_na.y + 0.8 + 0.75
-y = channel("g_nA", y, ["gate_pint", "gate_pvtl", "psteer_b", "PSTEER", "VTLG"])
+y = channel("g_nA", y, ["VTLG"])
 y += 0.3
 top_rail_y = y
 rail("VSS", y, "ptap1")
 
-# steering switches next to C_INT
-device(row_nc, "nmos", P_SWITCH_W, P_SWITCH_L, 6.0, ["INT", "P", "gate_pint"], "g_nC", "sd_nC")
-device(row_nc, "nmos", P_SWITCH_W, P_SWITCH_L, 8.0, ["P", "VTL", "gate_pvtl"], "g_nC", "sd_nC")
+# N steering switches next to C_INT
 device(row_nc, "nmos", "0.5u", "0.13u", 11.0, ["INT", "N", "gate_nint"], "g_nC", "sd_nC")
 device(row_nc, "nmos", "0.5u", "0.13u", 13.0, ["N", "VTL", "gate_nvtl"], "g_nC", "sd_nC")
 
@@ -290,20 +284,10 @@ device(row_pb, "pmos", "1.2u", "0.13u", 12.0, ["VDD", "nv_mid1", "nsel"], "g_pB"
 device(row_pb, "pmos", "1.2u", "0.13u", 14.0, ["nv_mid1", "nv_mid2", "BUSY"], "g_pB", "sd_pB")
 device(row_pb, "pmos", "1.2u", "0.13u", 16.0, ["nv_mid2", "gate_nvtl", "gate_nint"], "g_pB", "sd_pB")
 
-# replica and P gates
+# replica
 device(row_pa, "pmos", REPLICA_P_W, REPLICA_L, 3.4, ["VDD", "VTL", "VTLG"], "g_pA", "sd_pA")
-device(row_pa, "pmos", "0.6u", "0.13u", 7.0, ["VDD", "psteer_b", "PSTEER"], "g_pA", "sd_pA")
-device(row_pa, "pmos", "1u", "0.13u", 9.0, ["VDD", "pi_mid", "psteer_b"], "g_pA", "sd_pA")
-device(row_pa, "pmos", "1u", "0.13u", 11.0, ["pi_mid", "gate_pint", "gate_pvtl"], "g_pA", "sd_pA")
-device(row_pa, "pmos", "1u", "0.13u", 13.0, ["VDD", "pv_mid", "PSTEER"], "g_pA", "sd_pA")
-device(row_pa, "pmos", "1u", "0.13u", 15.0, ["pv_mid", "gate_pvtl", "gate_pint"], "g_pA", "sd_pA")
 
 device(row_na, "nmos", REPLICA_N_W, REPLICA_L, 3.4, ["VSS", "VTL", "VTLG"], "g_nA", "sd_nA")
-device(row_na, "nmos", "0.3u", "0.13u", 7.0, ["VSS", "psteer_b", "PSTEER"], "g_nA", "sd_nA")
-device(row_na, "nmos", "0.3u", "0.13u", 9.0, ["VSS", "gate_pint", "psteer_b"], "g_nA", "sd_nA")
-device(row_na, "nmos", "0.3u", "0.13u", 11.0, ["VSS", "gate_pint", "gate_pvtl"], "g_nA", "sd_nA")
-device(row_na, "nmos", "0.3u", "0.13u", 13.0, ["VSS", "gate_pvtl", "PSTEER"], "g_nA", "sd_nA")
-device(row_na, "nmos", "0.3u", "0.13u", 15.0, ["VSS", "gate_pvtl", "gate_pint"], "g_nA", "sd_nA")
 
 box("nwell", 0.45, nwell_bottom, WIDTH - 0.45, nwell_top)
 
@@ -313,8 +297,8 @@ lone_tracks(RISER_X)
 # ports
 rail_label("VSS", top_rail_y)
 rail_label("VDD", vdd_y)
-for net, ch in [("INT", "sd_nC"), ("P", "sd_nC"), ("VTL", "sd_nC"), ("N", "sd_nC"), ("VTLG", "g_nA"),
-                ("PSTEER", "g_nA"), ("NSTEER", "g_nB"), ("BUSY", "g_nB"), ("CMP", "g_nB")]:
+for net, ch in [("INT", "sd_nC"), ("VTL", "sd_nC"), ("N", "sd_nC"), ("VTLG", "g_nA"),
+                ("NSTEER", "g_nB"), ("BUSY", "g_nB"), ("CMP", "g_nB")]:
     label(net, ch)
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)

@@ -10,22 +10,23 @@ Xbuf_nsteer nsteer_b NSTEER VDD VSS sg13g2_buf_1
 Xbuf_test   test_b   TEST   VDD VSS sg13g2_buf_1
 
 * analog blocks
-Xcascode    VDD VSS COL p TESTI test_b                     col_cascode
+Xcascode    VDD VSS COL p INT vtl psteer_b TESTI test_b    col_cascode
 Xsi         VDD VSS IREF n sample_b busy n                 si_cell
-Xtoggle     VDD VSS p n INT vtl psteer_b nsteer_b busy CMP vtl toggle
+Xtoggle     VDD VSS n INT vtl nsteer_b busy CMP vtl        toggle
 Xcomparator VDD VSS INT vtl az_b strobe_b CMP y1 y1 y2 y2  comparator
 
 * first synchroniser stage as the comparator's load
 Xsync sync_q sync_qn VSS CMP VDD VDD VSS sg13g2_dfrbp_1
 
-* estimated wire loads: control lines along a 300 um core, P and N across it
+* estimated wire loads: control lines along a 300 um core, INT, VTL and N across it
 Cw_sample sample_b VSS 15f
 Cw_az     az_b     VSS 15f
 Cw_strobe strobe_b VSS 15f
 Cw_psteer psteer_b VSS 15f
 Cw_nsteer nsteer_b VSS 15f
 Cw_test   test_b   VSS 10f
-Cw_p      p        VSS 10f
+Cw_int    INT      VSS 10f
+Cw_vtl    vtl      VSS 10f
 Cw_n      n        VSS 10f
 Cw_cmp    CMP      VSS 10f
 .ends column

@@ -1,5 +1,5 @@
-* toggle switch, VTL replica and integrating capacitor
-.subckt toggle VDD VSS P N INT VTL PSTEER NSTEER BUSY CMP VTLG
+* N steering, VTL replica and integrating capacitor
+.subckt toggle VDD VSS N INT VTL NSTEER BUSY CMP VTLG
 
 * VTL replica, drawn exactly like the comparator's first inverter so VTL tracks V_M
 * Its gate comes out as VTLG so that the loop-gain bench can break the replica's
@@ -7,30 +7,9 @@
 Xrep_n VTL VTLG VSS VSS sg13_lv_nmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ same as first inverter
 Xrep_p VTL VTLG VDD VDD sg13_lv_pmos w=1.05u l=1u as=0.357p ad=0.357p ps=2.78u pd=2.78u $ same as first inverter
 
-* P steering pair
-* Short switches keep the channel charge near 0.4 fC, well under one LSB. The charge of the
-* INT switch leaving at clock 256 that goes to P drains into VTL through its partner.
-* At 0.5 um the INT switch lost 0.05 % of P's current 71 mV above INT's peak at
-* slow_cold; 1 um moved that to 104 mV. With V_M re-centred 19 mV higher it is 85 mV
-* (65 mV with bcs MIM), still clear of the switch's threshold spread.
-Xp_int P gate_pint INT VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ flat 85 mV above INT peak at slow_cold
-Xp_vtl P gate_pvtl VTL VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches INT switch
-
 * N steering pair
 Xn_int N gate_nint INT VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ low injection, 100 nA drop
 Xn_vtl N gate_nvtl VTL VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches INT switch
-
-* P gates, break-before-make
-Xpinv_p psteer_b PSTEER VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ logic
-Xpinv_n psteer_b PSTEER VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic
-Xpi_p1 pi_mid psteer_b VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair
-Xpi_p2 gate_pint gate_pvtl pi_mid VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair
-Xpi_n1 gate_pint psteer_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic
-Xpi_n2 gate_pint gate_pvtl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic
-Xpv_p1 pv_mid PSTEER VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair
-Xpv_p2 gate_pvtl gate_pint pv_mid VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair
-Xpv_n1 gate_pvtl PSTEER VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic
-Xpv_n2 gate_pvtl gate_pint VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic
 
 * local gate, N on INT while NSTEER and CMP
 Xna_p1 nsel_b NSTEER VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ logic

@@ -1,0 +1,331 @@
+# Column cascode with its P pair, from the kit's PCells: klayout -zz -r layout/col_cascode.py
+import os
+import pya
+
+# sinks of the bias branches, turned to run up the column
+SINK_W, SINK_L = "0.15u", "40u"
+
+OUT = "build/gds/col_cascode.gds"
+WIDTH = 20.0
+
+ly = pya.Layout()
+ly.technology_name = "sg13g2"
+ly.dbu = 0.001
+top = ly.create_cell("col_cascode")
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "v1": (19, 0),
+    "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0), "m4": (50, 0),
+    "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
+    "nwell": (31, 0), "tgo": (44, 0), "m3pin": (30, 2), "m3text": (30, 25),
+}
+L = {name: ly.layer(*spec) for name, spec in LAYERS.items()}
+
+
+def box(layer, x1, y1, x2, y2):
+    x1, y1, x2, y2 = (round(v / 0.005) * 0.005 for v in (x1, y1, x2, y2))
+    top.shapes(L[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(layer, x, y, half):
+    box(layer, x - half, y - half, x + half, y + half)
+
+
+def via(name, x, y):
+    square(name, x, y, 0.095)
+
+
+def place(pcell, params, x, y):
+    cell = ly.create_cell(pcell, "SG13_dev", {k: str(v) for k, v in params.items()})
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    return cell
+
+
+def shapes_of(cell, layer):
+    found = set()
+    for shape in cell.shapes(L[layer]).each():
+        b = shape.dbox
+        found.add((b.left, b.bottom, b.right, b.top))
+    return sorted(found)
+
+
+# device rows, tracks and risers
+# A row's gates are contacted on its gate side and its source/drain strips
+# leave on the other side, so every stub of one channel comes from one row.
+class Row:
+    def __init__(self, y, gate_side):
+        self.y = y
+        self.gate_side = gate_side
+
+
+tracks = {}
+riser_points = {}
+
+
+def channel(name, y0, nets, pitch=0.5):
+    tracks[name] = {net: y0 + 0.2 + index * pitch for index, net in enumerate(nets)}
+    return y0 + 0.4 + (len(nets) - 1) * pitch
+
+
+def stub(x, y, channel_name, net):
+    yt = tracks[channel_name][net]
+    low, high = min(y, yt), max(y, yt)
+    if high - low < 0.45:
+        if yt > y:
+            high = low + 0.45
+        else:
+            low = high - 0.45
+    box("m2", x - 0.1, low - 0.145, x + 0.1, high + 0.145)
+    via("v2", x, yt)
+    riser_points.setdefault((channel_name, net), []).append(x)
+
+
+def device(row, pcell, w, l, x, nets, gate_channel, sd_channel, ng=1):
+    """nets: strip nets left to right, then the gate net."""
+    cell = place(pcell, {"w": w, "l": l, "ng": ng}, x, row.y)
+    active = shapes_of(cell, "activ")
+    bottom = min(a[1] for a in active) + row.y
+    height = max(a[3] for a in active) + row.y
+    contacts = shapes_of(cell, "cont")
+    strips = [s for s in shapes_of(cell, "m1") if any(c[0] >= s[0] and c[2] <= s[2] for c in contacts)]
+    gates = shapes_of(cell, "poly")
+    *strip_nets, gate_net = nets
+    assert len(strip_nets) == len(strips), (pcell, strips)
+
+    for (sx1, sy1, sx2, sy2), net in zip(strips, strip_nets):
+        cx = x + (sx1 + sx2) / 2
+        if row.gate_side == "below":
+            cy = row.y + sy2 - 0.145
+        else:
+            cy = row.y + sy1 + 0.145
+        box("m1", cx - 0.145, cy - 0.165, cx + 0.145, cy + 0.165)
+        via("v1", cx, cy)
+        stub(cx, cy, sd_channel, net)
+
+    for gx1, gy1, gx2, gy2 in gates:
+        cx = x + (gx1 + gx2) / 2
+        half = max(0.15, (gx2 - gx1) / 2)
+        if row.gate_side == "below":
+            pad_y = bottom - 0.45
+            box("poly", x + gx1, pad_y, x + gx2, row.y + gy1)
+        else:
+            pad_y = height + 0.45
+            box("poly", x + gx1, row.y + gy2, x + gx2, pad_y)
+        box("poly", cx - half, pad_y - 0.15, cx + half, pad_y + 0.15)
+        square("cont", cx, pad_y, 0.08)
+        box("m1", cx - 0.15, pad_y - 0.16, cx + 0.15, pad_y + 0.16)
+        via("v1", cx, pad_y)
+        stub(cx, pad_y, gate_channel, gate_net)
+    return cell
+
+
+def rail(net, y, tap, height=1.0):
+    """Supply rail on Metal1 to Metal3 over a substrate or well tap."""
+    x1, x2 = 0.7, WIDTH - 0.7
+    if tap == "ptap1":
+        place("ptap1", {"w": f"{x2 - x1:.2f}u", "l": "0.78u"}, x1, y + 0.11)
+    else:
+        place("ntap1", {"w": f"{x2 - x1:.2f}u", "l": "1u"}, x1, y)
+    box("m1", x1, y, x2, y + height)
+    box("m2", x1, y, x2, y + height)
+    box("m3", x1, y, x2, y + height)
+    count = int((x2 - x1 - 0.6) / 1.0)
+    for index in range(count + 1):
+        vx = x1 + 0.3 + index * (x2 - x1 - 0.6) / count
+        via("v1", vx, y + height / 2)
+        via("v2", vx, y + height / 2)
+    rails.append((net, y + height / 2))
+
+
+rails = []
+
+
+def risers(xs):
+    """One Metal4 riser per net joins its tracks in every channel and its rails."""
+    for net, x in xs.items():
+        ys = [tracks[ch][n] for (ch, n) in riser_points if n == net]
+        ys += [ry for rnet, ry in rails if rnet == net]
+        for (ch, n), points in riser_points.items():
+            if n != net:
+                continue
+            yt = tracks[ch][n]
+            xs_track = points + [x]
+            track(min(xs_track) - 0.145, max(xs_track) + 0.145, yt)
+        ends = extra_riser_ends.get(net, [])
+        if len(ys) + len(ends) < 2:
+            continue
+        box("m4", x - 0.1, min(ys + ends) - 0.145, x + 0.1, max(ys + ends) + 0.145)
+        for y in ys:
+            via("v3", x, y)
+
+
+def track(x1, x2, yt):
+    if x2 - x1 < 0.75:
+        x1, x2 = (x1 + x2) / 2 - 0.375, (x1 + x2) / 2 + 0.375
+    box("m3", x1, yt - 0.1, x2, yt + 0.1)
+
+
+def lone_tracks(riser_x):
+    for (ch, net), points in riser_points.items():
+        if net in riser_x:
+            continue
+        yt = tracks[ch][net]
+        track(min(points) - 0.145, max(points) + 0.145, yt)
+
+
+extra_riser_ends = {}
+
+
+def label(net, channel_name):
+    yt = tracks[channel_name][net]
+    xs = riser_points[(channel_name, net)] + ([RISER_X[net]] if net in RISER_X else [])
+    x1, x2 = min(xs) - 0.145, max(xs) + 0.145
+    box("m3pin", x1, yt - 0.1, x2, yt + 0.1)
+    top.shapes(L["m3text"]).insert(pya.DText(net, pya.DTrans((x1 + x2) / 2, yt)))
+
+
+def rail_label(net, y):
+    box("m3pin", 0.7, y, WIDTH - 0.7, y + 1.0)
+    top.shapes(L["m3text"]).insert(pya.DText(net, pya.DTrans(WIDTH / 2, y + 0.5)))
+
+
+def upright(pcell, w, l, xc, y_end, end):
+    """A device turned upright, its active centred on xc, with its lower or
+    upper end at y_end; returns its poly and the y of its lower and upper contacts."""
+    cell = ly.create_cell(pcell, "SG13_dev", {"w": w, "l": l, "ng": "1"})
+    active = shapes_of(cell, "activ")
+    x_low, x_high = min(a[0] for a in active), max(a[2] for a in active)
+    y_mid = (min(a[1] for a in active) + max(a[3] for a in active)) / 2
+    y0 = y_end if end == "lower" else y_end - (x_high - x_low)
+    turn = pya.DTrans(pya.DTrans.R90, pya.DVector(xc + y_mid, y0 - x_low))
+    top.insert(pya.DCellInstArray(cell.cell_index(), turn))
+    poly = [turn * pya.DBox(*b) for b in shapes_of(cell, "poly")]
+    contacts = sorted({(turn * pya.DBox(*b)).center().y for b in shapes_of(cell, "cont")})
+    return poly, contacts[0], contacts[-1]
+
+
+def sink(xc, drain_net, channel_name):
+    """A turned sink, its source on the bottom rail and its gate pad beside its upper end."""
+    poly, source_y, drain_y = upright("nmos", SINK_W, SINK_L, xc, SINK_BOTTOM, "lower")
+    box("m1", xc - 0.13, rail_top - 0.1, xc + 0.13, source_y + 0.08)
+    box("m1", xc - 0.145, drain_y - 0.165, xc + 0.145, drain_y + 0.165)
+    via("v1", xc, drain_y)
+    stub(xc, drain_y, channel_name, drain_net)
+    gate = poly[0]
+    pad_x, pad_y = gate.right + 0.42, gate.top - 0.5
+    box("poly", gate.right, pad_y - 0.2, gate.right + 0.7, pad_y + 0.2)
+    square("cont", pad_x, pad_y, 0.08)
+    box("m1", pad_x - 0.15, pad_y - 0.16, pad_x + 0.15, pad_y + 0.16)
+    via("v1", pad_x, pad_y)
+    stub(pad_x, pad_y, channel_name, "VDD")
+    return gate.top
+
+
+# floorplan: sinks at the bottom, the cascodes above them, the P pair at the top edge
+# P's pair sits right above the drain of xc2, so that P is a few um of wire, and
+# INT and VTL leave upwards between VSS shields toward the toggle.
+RISER_X = {
+    "VSS": 0.9, "VDD": 1.4, "vb1": 1.9, "vb2": 2.4, "y1": 2.9, "y2": 3.4, "y2a": 3.9,
+    "COL": 4.4, "testb": 4.9, "TEST": 5.4, "INT": 10.6, "P": 12.2, "VTL": 13.4,
+    "PSTEER": 14.6, "psteer_b": 15.1, "gate_pint": 15.6, "gate_pvtl": 16.1,
+}
+SHIELD_X = [10.0, 11.2, 12.8, 14.0]
+
+y = 0.0
+rail("VSS", y, "ptap1")
+rail_top = y + 1.0
+SINK_BOTTOM = y + 1.5
+
+y = SINK_BOTTOM + 40.74 + 0.6
+y = channel("sd_sink", y, ["vb1", "vb2", "VDD"])
+sink(3.0, "vb1", "sd_sink")
+sink(6.0, "vb2", "sd_sink")
+place("ptap1", {"w": "0.78u", "l": "40u"}, 4.3, SINK_BOTTOM)
+box("m1", 4.44, rail_top - 0.1, 4.94, SINK_BOTTOM + 39.8)
+y += 0.9
+
+# thick-oxide drops, the upper drop's thin device and the test inverter
+nwell_bottom = y - 0.3
+y = channel("sd_pC", y, ["VDD", "y1a", "y2a", "TESTI", "COL", "y1", "testb"])
+row_pc = Row(y + 0.75, "above")
+y = row_pc.y + 0.5 + 0.75
+y = channel("g_pC", y, ["VSS", "testb", "TEST"])
+y += 0.3
+vdd_y = y
+rail("VDD", y, "ntap1")
+y += 1.6
+
+# lower drop's thin device and the P gates
+y = channel("g_pB", y, ["VSS", "PSTEER", "psteer_b", "gate_pvtl", "gate_pint"])
+row_pb = Row(y + 0.75, "below")
+y = row_pb.y + 1.0 + 0.75
+y = channel("sd_pB", y, ["VDD", "y2a", "y2", "psteer_b", "pi_mid", "gate_pint", "pv_mid", "gate_pvtl"])
+y += 0.3
+
+# cascodes and their replicas
+y = channel("g_pA", y, ["vb1", "vb2"])
+row_pa = Row(y + 0.75, "below")
+y = row_pa.y + 6.0 + 0.75
+y = channel("sd_pA", y, ["COL", "mid", "y1", "vb1", "y2", "vb2", "P"])
+nwell_top = y + 0.1
+y += 0.3
+
+# P pair, its gates and the test inverter's NMOS
+y = channel("sd_nA", y, ["P", "INT", "VTL", "VSS", "testb", "psteer_b", "gate_pint", "gate_pvtl"])
+row_na = Row(y + 0.75, "above")
+y = row_na.y + 1.0 + 0.75
+y = channel("g_nA", y, ["TEST", "PSTEER", "psteer_b", "gate_pint", "gate_pvtl"])
+y += 0.3
+top_rail_y = y
+rail("VSS", y, "ptap1")
+top_edge = y + 1.0
+
+device(row_pc, "pmosHV", "0.3u", "1.1u", 1.6, ["VDD", "y1a", "VSS"], "g_pC", "sd_pC")
+device(row_pc, "pmosHV", "0.3u", "1.5u", 4.7, ["y2a", "VDD", "VSS"], "g_pC", "sd_pC")
+device(row_pc, "pmosHV", "0.5u", "1u", 7.8, ["TESTI", "COL", "testb"], "g_pC", "sd_pC")
+device(row_pc, "pmos", "0.15u", "3.6u", 11.0, ["y1a", "y1", "VSS"], "g_pC", "sd_pC")
+device(row_pc, "pmos", "0.6u", "0.13u", 16.4, ["VDD", "testb", "TEST"], "g_pC", "sd_pC")
+box("tgo", 1.6 - 0.62, row_pc.y - 0.7, 7.8 + 1.68 + 0.62, row_pc.y + 0.5 + 0.8)
+
+device(row_pb, "pmos", "0.15u", "7u", 1.2, ["y2a", "y2", "VSS"], "g_pB", "sd_pB")
+device(row_pb, "pmos", "0.6u", "0.13u", 10.2, ["VDD", "psteer_b", "PSTEER"], "g_pB", "sd_pB")
+device(row_pb, "pmos", "1u", "0.13u", 12.0, ["VDD", "pi_mid", "psteer_b"], "g_pB", "sd_pB")
+device(row_pb, "pmos", "1u", "0.13u", 13.8, ["pi_mid", "gate_pint", "gate_pvtl"], "g_pB", "sd_pB")
+device(row_pb, "pmos", "1u", "0.13u", 15.6, ["VDD", "pv_mid", "PSTEER"], "g_pB", "sd_pB")
+device(row_pb, "pmos", "1u", "0.13u", 17.4, ["pv_mid", "gate_pvtl", "gate_pint"], "g_pB", "sd_pB")
+
+device(row_pa, "pmos", "6u", "2u", 1.4, ["y1", "vb1", "vb1"], "g_pA", "sd_pA")
+device(row_pa, "pmos", "2u", "2u", 6.2, ["COL", "mid", "vb1"], "g_pA", "sd_pA")
+device(row_pa, "pmos", "2u", "2u", 9.7, ["mid", "P", "vb2"], "g_pA", "sd_pA")
+device(row_pa, "pmos", "6u", "2u", 14.6, ["y2", "vb2", "vb2"], "g_pA", "sd_pA")
+
+device(row_na, "nmos", "0.3u", "0.13u", 2.0, ["VSS", "testb", "TEST"], "g_nA", "sd_nA")
+device(row_na, "nmos", "0.3u", "0.13u", 4.0, ["VSS", "psteer_b", "PSTEER"], "g_nA", "sd_nA")
+device(row_na, "nmos", "0.3u", "0.13u", 6.0, ["VSS", "gate_pint", "psteer_b"], "g_nA", "sd_nA")
+device(row_na, "nmos", "0.3u", "0.13u", 8.0, ["VSS", "gate_pint", "gate_pvtl"], "g_nA", "sd_nA")
+device(row_na, "nmos", "1u", "0.13u", 11.0, ["INT", "P", "gate_pint"], "g_nA", "sd_nA")
+device(row_na, "nmos", "1u", "0.13u", 12.6, ["P", "VTL", "gate_pvtl"], "g_nA", "sd_nA")
+device(row_na, "nmos", "0.3u", "0.13u", 15.0, ["VSS", "gate_pvtl", "PSTEER"], "g_nA", "sd_nA")
+device(row_na, "nmos", "0.3u", "0.13u", 17.0, ["VSS", "gate_pvtl", "gate_pint"], "g_nA", "sd_nA")
+
+box("nwell", 0.45, nwell_bottom, WIDTH - 0.45, nwell_top)
+
+extra_riser_ends["INT"] = [top_edge - 0.145]
+extra_riser_ends["VTL"] = [top_edge - 0.145]
+risers(RISER_X)
+lone_tracks(RISER_X)
+
+# VSS shields beside INT and VTL, from their tracks to the top edge
+for x in SHIELD_X:
+    box("m4", x - 0.1, tracks["sd_nA"]["P"] - 0.1, x + 0.1, top_edge)
+    via("v3", x, top_rail_y + 0.5)
+
+# ports
+rail_label("VSS", top_rail_y)
+rail_label("VDD", vdd_y)
+for net, ch in [("P", "sd_nA"), ("INT", "sd_nA"), ("VTL", "sd_nA"), ("COL", "sd_pC"), ("TESTI", "sd_pC"),
+                ("PSTEER", "g_nA"), ("TEST", "g_nA")]:
+    label(net, ch)
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+ly.write(OUT)
