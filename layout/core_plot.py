@@ -2,11 +2,11 @@
 import os
 import pya
 
-CELLS = ["si_cell", "toggle", "comparator"]
+CELLS = ["si_cell", "col_cascode", "toggle", "comparator"]
 PLOT = "doc/plots/core.png"
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
-# blocks stacked as in the column, si_cell at the bottom
+# blocks stacked as in the column, si_cell at the bottom and the cascode under C_INT
 core = pya.Layout()
 core.dbu = 0.001
 top = core.create_cell("core")
