@@ -2,7 +2,7 @@
 import os
 import pya
 
-# sinks of the bias branches, turned to run up the column
+# sinks of the bias branches, upright along the column
 SINK_W, SINK_L = "0.15u", "40u"
 
 OUT = "build/gds/col_cascode.gds"
@@ -119,20 +119,24 @@ def device(row, pcell, w, l, x, nets, gate_channel, sd_channel, ng=1):
     return cell
 
 
-def rail(net, y, tap, height=1.0):
-    """Supply rail on Metal1 to Metal3 over a substrate or well tap."""
+def rail(net, y, tap, height=1.0, tap_from=0.7):
+    """Supply rail on Metal1 to Metal3 over a substrate or well tap.
+
+    tap_from cuts the tap and Metal1 back, so that a rail can pass over the
+    sinks on Metal2 and Metal3 only."""
     x1, x2 = 0.7, WIDTH - 0.7
     if tap == "ptap1":
-        place("ptap1", {"w": f"{x2 - x1:.2f}u", "l": "0.78u"}, x1, y + 0.11)
+        place("ptap1", {"w": f"{x2 - tap_from:.2f}u", "l": "0.78u"}, tap_from, y + 0.11)
     else:
-        place("ntap1", {"w": f"{x2 - x1:.2f}u", "l": "1u"}, x1, y)
-    box("m1", x1, y, x2, y + height)
+        place("ntap1", {"w": f"{x2 - tap_from:.2f}u", "l": "1u"}, tap_from, y)
+    box("m1", tap_from, y, x2, y + height)
     box("m2", x1, y, x2, y + height)
     box("m3", x1, y, x2, y + height)
     count = int((x2 - x1 - 0.6) / 1.0)
     for index in range(count + 1):
         vx = x1 + 0.3 + index * (x2 - x1 - 0.6) / count
-        via("v1", vx, y + height / 2)
+        if vx - 0.2 > tap_from:
+            via("v1", vx, y + height / 2)
         via("v2", vx, y + height / 2)
     rails.append((net, y + height / 2))
 
@@ -205,7 +209,7 @@ def upright(pcell, w, l, xc, y_end, end):
 
 
 def sink(xc, drain_net, channel_name):
-    """A turned sink, its source on the bottom rail and its gate pad beside its upper end."""
+    """An upright sink, its source on the bottom rail and its gate pad beside its upper end."""
     poly, source_y, drain_y = upright("nmos", SINK_W, SINK_L, xc, SINK_BOTTOM, "lower")
     box("m1", xc - 0.13, rail_top - 0.1, xc + 0.13, source_y + 0.08)
     box("m1", xc - 0.145, drain_y - 0.165, xc + 0.145, drain_y + 0.165)
@@ -221,46 +225,47 @@ def sink(xc, drain_net, channel_name):
     return gate.top
 
 
-# floorplan: sinks at the bottom, the cascodes above them, the P pair at the top edge
+# floorplan: sinks upright along the left edge, the cascodes beside them, the P pair on top
 # P's pair sits right above the drain of xc2, so that P is a few um of wire, and
 # INT and VTL leave upwards between VSS shields toward the toggle.
 RISER_X = {
     "VSS": 0.9, "VDD": 1.4, "vb1": 1.9, "vb2": 2.4, "y1": 2.9, "y2": 3.4, "y2a": 3.9,
-    "COL": 4.4, "testb": 4.9, "TEST": 5.4, "INT": 10.6, "P": 12.2, "VTL": 13.4,
-    "PSTEER": 14.6, "psteer_b": 15.1, "gate_pint": 15.6, "gate_pvtl": 16.1,
+    "COL": 4.4, "testb": 4.9, "TEST": 5.4, "PSTEER": 5.9, "psteer_b": 6.4, "gate_pint": 6.9,
+    "gate_pvtl": 7.4, "y1a": 7.9, "INT": 13.8, "P": 15.4, "VTL": 17.0,
 }
-SHIELD_X = [10.0, 11.2, 12.8, 14.0]
+SHIELD_X = [13.2, 14.4, 16.4, 17.6]
+SINK_X = {"vb1": 1.2, "vb2": 4.2}
+WELL_LEFT = 5.2
+ROW_LEFT = 5.9
 
 y = 0.0
 rail("VSS", y, "ptap1")
 rail_top = y + 1.0
 SINK_BOTTOM = y + 1.5
+y += 1.7
 
-y = SINK_BOTTOM + 40.74 + 0.6
-y = channel("sd_sink", y, ["vb1", "vb2", "VDD"])
-sink(3.0, "vb1", "sd_sink")
-sink(6.0, "vb2", "sd_sink")
-place("ptap1", {"w": "0.78u", "l": "40u"}, 4.3, SINK_BOTTOM)
-box("m1", 4.44, rail_top - 0.1, 4.94, SINK_BOTTOM + 39.8)
-y += 0.9
-
-# thick-oxide drops, the upper drop's thin device and the test inverter
+# thick-oxide drops, the test switch and inverter
 nwell_bottom = y - 0.3
-y = channel("sd_pC", y, ["VDD", "y1a", "y2a", "TESTI", "COL", "y1", "testb"])
+y = channel("sd_pC", y, ["VDD", "y1a", "y2a", "TESTI", "COL", "testb", "psteer_b"])
 row_pc = Row(y + 0.75, "above")
 y = row_pc.y + 0.5 + 0.75
-y = channel("g_pC", y, ["VSS", "testb", "TEST"])
+y = channel("g_pC", y, ["VSS", "testb", "TEST", "PSTEER"])
 y += 0.3
-vdd_y = y
-rail("VDD", y, "ntap1")
-y += 1.6
 
-# lower drop's thin device and the P gates
-y = channel("g_pB", y, ["VSS", "PSTEER", "psteer_b", "gate_pvtl", "gate_pint"])
+# thin drop devices and the P gates
+y = channel("g_pB", y, ["VSS", "psteer_b", "gate_pvtl"])
 row_pb = Row(y + 0.75, "below")
 y = row_pb.y + 1.0 + 0.75
-y = channel("sd_pB", y, ["VDD", "y2a", "y2", "psteer_b", "pi_mid", "gate_pint", "pv_mid", "gate_pvtl"])
+y = channel("sd_pB", y, ["VDD", "y2a", "y2", "pi_mid", "gate_pint"])
 y += 0.3
+y = channel("sd_pD", y, ["VDD", "y1a", "y1", "pv_mid", "gate_pvtl"])
+row_pd = Row(y + 0.75, "above")
+y = row_pd.y + 1.0 + 0.75
+y = channel("g_pD", y, ["VSS", "PSTEER", "gate_pint"])
+y += 0.3
+vdd_y = y
+rail("VDD", y, "ntap1", tap_from=WELL_LEFT + 0.4)
+y += 1.6
 
 # cascodes and their replicas
 y = channel("g_pA", y, ["vb1", "vb2"])
@@ -270,45 +275,51 @@ y = channel("sd_pA", y, ["COL", "mid", "y1", "vb1", "y2", "vb2", "P"])
 nwell_top = y + 0.1
 y += 0.3
 
-# P pair, its gates and the test inverter's NMOS
+# P pair, its gates and the test inverter's NMOS; the sinks end beside them
 y = channel("sd_nA", y, ["P", "INT", "VTL", "VSS", "testb", "psteer_b", "gate_pint", "gate_pvtl"])
 row_na = Row(y + 0.75, "above")
-y = row_na.y + 1.0 + 0.75
-y = channel("g_nA", y, ["TEST", "PSTEER", "psteer_b", "gate_pint", "gate_pvtl"])
+y = max(row_na.y + 1.0 + 0.75, SINK_BOTTOM + 40.74 + 0.6)
+y = channel("g_nA", y, ["TEST", "PSTEER", "psteer_b", "gate_pint", "gate_pvtl", "vb1", "vb2", "VDD"])
 y += 0.3
 top_rail_y = y
 rail("VSS", y, "ptap1")
 top_edge = y + 1.0
 
-device(row_pc, "pmosHV", "0.3u", "1.1u", 1.6, ["VDD", "y1a", "VSS"], "g_pC", "sd_pC")
-device(row_pc, "pmosHV", "0.3u", "1.5u", 4.7, ["y2a", "VDD", "VSS"], "g_pC", "sd_pC")
-device(row_pc, "pmosHV", "0.5u", "1u", 7.8, ["TESTI", "COL", "testb"], "g_pC", "sd_pC")
-device(row_pc, "pmos", "0.15u", "3.6u", 11.0, ["y1a", "y1", "VSS"], "g_pC", "sd_pC")
-device(row_pc, "pmos", "0.6u", "0.13u", 16.4, ["VDD", "testb", "TEST"], "g_pC", "sd_pC")
-box("tgo", 1.6 - 0.62, row_pc.y - 0.7, 7.8 + 1.68 + 0.62, row_pc.y + 0.5 + 0.8)
+for net, x in SINK_X.items():
+    sink(x, net, "g_nA")
+place("ptap1", {"w": "0.78u", "l": "40u"}, 2.3, SINK_BOTTOM)
+box("m1", 2.44, rail_top - 0.1, 2.94, SINK_BOTTOM + 39.8)
 
-device(row_pb, "pmos", "0.15u", "7u", 1.2, ["y2a", "y2", "VSS"], "g_pB", "sd_pB")
-device(row_pb, "pmos", "0.6u", "0.13u", 10.2, ["VDD", "psteer_b", "PSTEER"], "g_pB", "sd_pB")
-device(row_pb, "pmos", "1u", "0.13u", 12.0, ["VDD", "pi_mid", "psteer_b"], "g_pB", "sd_pB")
-device(row_pb, "pmos", "1u", "0.13u", 13.8, ["pi_mid", "gate_pint", "gate_pvtl"], "g_pB", "sd_pB")
-device(row_pb, "pmos", "1u", "0.13u", 15.6, ["VDD", "pv_mid", "PSTEER"], "g_pB", "sd_pB")
-device(row_pb, "pmos", "1u", "0.13u", 17.4, ["pv_mid", "gate_pvtl", "gate_pint"], "g_pB", "sd_pB")
+device(row_pc, "pmosHV", "0.3u", "1.1u", ROW_LEFT, ["VDD", "y1a", "VSS"], "g_pC", "sd_pC")
+device(row_pc, "pmosHV", "0.3u", "1.5u", 8.5, ["y2a", "VDD", "VSS"], "g_pC", "sd_pC")
+device(row_pc, "pmosHV", "0.5u", "1u", 11.5, ["TESTI", "COL", "testb"], "g_pC", "sd_pC")
+device(row_pc, "pmos", "0.6u", "0.13u", 14.8, ["VDD", "testb", "TEST"], "g_pC", "sd_pC")
+device(row_pc, "pmos", "0.6u", "0.13u", 16.6, ["VDD", "psteer_b", "PSTEER"], "g_pC", "sd_pC")
+box("tgo", ROW_LEFT - 0.62, row_pc.y - 0.7, 11.5 + 1.68 + 0.62, row_pc.y + 0.5 + 0.8)
 
-device(row_pa, "pmos", "6u", "2u", 1.4, ["y1", "vb1", "vb1"], "g_pA", "sd_pA")
-device(row_pa, "pmos", "2u", "2u", 6.2, ["COL", "mid", "vb1"], "g_pA", "sd_pA")
-device(row_pa, "pmos", "2u", "2u", 9.7, ["mid", "P", "vb2"], "g_pA", "sd_pA")
-device(row_pa, "pmos", "6u", "2u", 14.6, ["y2", "vb2", "vb2"], "g_pA", "sd_pA")
+device(row_pb, "pmos", "0.15u", "7u", ROW_LEFT, ["y2a", "y2", "VSS"], "g_pB", "sd_pB")
+device(row_pb, "pmos", "1u", "0.13u", 14.7, ["VDD", "pi_mid", "psteer_b"], "g_pB", "sd_pB")
+device(row_pb, "pmos", "1u", "0.13u", 16.3, ["pi_mid", "gate_pint", "gate_pvtl"], "g_pB", "sd_pB")
 
-device(row_na, "nmos", "0.3u", "0.13u", 2.0, ["VSS", "testb", "TEST"], "g_nA", "sd_nA")
-device(row_na, "nmos", "0.3u", "0.13u", 4.0, ["VSS", "psteer_b", "PSTEER"], "g_nA", "sd_nA")
-device(row_na, "nmos", "0.3u", "0.13u", 6.0, ["VSS", "gate_pint", "psteer_b"], "g_nA", "sd_nA")
-device(row_na, "nmos", "0.3u", "0.13u", 8.0, ["VSS", "gate_pint", "gate_pvtl"], "g_nA", "sd_nA")
-device(row_na, "nmos", "1u", "0.13u", 11.0, ["INT", "P", "gate_pint"], "g_nA", "sd_nA")
-device(row_na, "nmos", "1u", "0.13u", 12.6, ["P", "VTL", "gate_pvtl"], "g_nA", "sd_nA")
-device(row_na, "nmos", "0.3u", "0.13u", 15.0, ["VSS", "gate_pvtl", "PSTEER"], "g_nA", "sd_nA")
-device(row_na, "nmos", "0.3u", "0.13u", 17.0, ["VSS", "gate_pvtl", "gate_pint"], "g_nA", "sd_nA")
+device(row_pd, "pmos", "0.15u", "3.6u", ROW_LEFT, ["y1a", "y1", "VSS"], "g_pD", "sd_pD")
+device(row_pd, "pmos", "1u", "0.13u", 11.4, ["VDD", "pv_mid", "PSTEER"], "g_pD", "sd_pD")
+device(row_pd, "pmos", "1u", "0.13u", 13.0, ["pv_mid", "gate_pvtl", "gate_pint"], "g_pD", "sd_pD")
 
-box("nwell", 0.45, nwell_bottom, WIDTH - 0.45, nwell_top)
+device(row_pa, "pmos", "6u", "2u", ROW_LEFT, ["y1", "vb1", "vb1"], "g_pA", "sd_pA")
+device(row_pa, "pmos", "2u", "2u", 9.3, ["COL", "mid", "vb1"], "g_pA", "sd_pA")
+device(row_pa, "pmos", "2u", "2u", 12.7, ["mid", "P", "vb2"], "g_pA", "sd_pA")
+device(row_pa, "pmos", "6u", "2u", 16.1, ["y2", "vb2", "vb2"], "g_pA", "sd_pA")
+
+device(row_na, "nmos", "0.3u", "0.13u", ROW_LEFT, ["VSS", "testb", "TEST"], "g_nA", "sd_nA")
+device(row_na, "nmos", "0.3u", "0.13u", 7.5, ["VSS", "psteer_b", "PSTEER"], "g_nA", "sd_nA")
+device(row_na, "nmos", "0.3u", "0.13u", 9.1, ["VSS", "gate_pint", "psteer_b"], "g_nA", "sd_nA")
+device(row_na, "nmos", "0.3u", "0.13u", 10.7, ["VSS", "gate_pint", "gate_pvtl"], "g_nA", "sd_nA")
+device(row_na, "nmos", "0.3u", "0.13u", 12.3, ["VSS", "gate_pvtl", "PSTEER"], "g_nA", "sd_nA")
+device(row_na, "nmos", "1u", "0.13u", 14.2, ["INT", "P", "gate_pint"], "g_nA", "sd_nA")
+device(row_na, "nmos", "1u", "0.13u", 15.8, ["P", "VTL", "gate_pvtl"], "g_nA", "sd_nA")
+device(row_na, "nmos", "0.3u", "0.13u", 17.6, ["VSS", "gate_pvtl", "gate_pint"], "g_nA", "sd_nA")
+
+box("nwell", WELL_LEFT, nwell_bottom, WIDTH - 0.45, nwell_top)
 
 extra_riser_ends["INT"] = [top_edge - 0.145]
 extra_riser_ends["VTL"] = [top_edge - 0.145]
