@@ -77,7 +77,7 @@ def stub(x, y, channel_name, net):
     riser_points.setdefault((channel_name, net), []).append(x)
 
 
-def device(row, pcell, w, l, x, nets, gate_channel, sd_channel, ng=1):
+def device(row, pcell, w, l, x, nets, gate_channel, sd_channel, ng=1, contact_left=False):
     """nets: strip nets left to right, then the gate net."""
     cell = place(pcell, {"w": w, "l": l, "ng": ng}, x, row.y)
     active = shapes_of(cell, "activ")
@@ -102,6 +102,8 @@ def device(row, pcell, w, l, x, nets, gate_channel, sd_channel, ng=1):
     for gx1, gy1, gx2, gy2 in gates:
         cx = x + (gx1 + gx2) / 2
         half = max(0.15, (gx2 - gx1) / 2)
+        if contact_left:
+            cx, half = x + gx1 + 0.15, 0.15
         if row.gate_side == "below":
             pad_y = bottom - 0.45
             box("poly", x + gx1, pad_y, x + gx2, row.y + gy1)
@@ -138,36 +140,46 @@ rails = []
 
 
 def risers(xs):
-    """One Metal4 riser per net joins its tracks in every channel and its rails."""
+    """One Metal4 riser per net joins its tracks in every channel but a split one, and its rails."""
     for net, x in xs.items():
-        ys = [tracks[ch][n] for (ch, n) in riser_points if n == net]
-        ys += [ry for rnet, ry in rails if rnet == net]
-        for (ch, n), points in riser_points.items():
-            if n != net:
-                continue
-            yt = tracks[ch][n]
-            xs_track = points + [x]
-            track(min(xs_track) - 0.145, max(xs_track) + 0.145, yt)
-        ends = extra_riser_ends.get(net, [])
-        if len(ys) + len(ends) < 2:
-            continue
-        box("m4", x - 0.1, min(ys + ends) - 0.145, x + 0.1, max(ys + ends) + 0.145)
-        for y in ys:
-            via("v3", x, y)
+        channels = [ch for (ch, n) in riser_points if n == net and (ch, n) not in SPLIT_CHANNELS]
+        rail_ys = [ry for rnet, ry in rails if rnet == net]
+        riser(net, x, channels, rail_ys, extra_riser_ends.get(net, []))
 
 
-def track(x1, x2, yt):
+def riser(net, x, channels, rail_ys=(), ends=()):
+    ys = [tracks[ch][net] for ch in channels] + list(rail_ys)
+    for ch in channels:
+        xs_track = riser_points[(ch, net)] + [x]
+        track(min(xs_track) - 0.145, max(xs_track) + 0.145, tracks[ch][net], (ch, net))
+    if len(ys) + len(ends) < 2:
+        return
+    box("m4", x - 0.1, min(ys + list(ends)) - 0.145, x + 0.1, max(ys + list(ends)) + 0.145)
+    for y in ys:
+        via("v3", x, y)
+
+
+def shield(channel_name, net, x_end):
+    """Supply track in its own slot of a channel, from the net's riser to x_end."""
+    riser_points.setdefault((channel_name, net), []).append(x_end)
+
+
+def track(x1, x2, yt, key):
     if x2 - x1 < 0.75:
         x1, x2 = (x1 + x2) / 2 - 0.375, (x1 + x2) / 2 + 0.375
     box("m3", x1, yt - 0.1, x2, yt + 0.1)
+    old = spans.get(key, (x1, x2))
+    spans[key] = (min(old[0], x1), max(old[1], x2))
+
+
+spans = {}
 
 
 def lone_tracks(riser_x):
     for (ch, net), points in riser_points.items():
         if net in riser_x:
             continue
-        yt = tracks[ch][net]
-        track(min(points) - 0.145, max(points) + 0.145, yt)
+        track(min(points) - 0.145, max(points) + 0.145, tracks[ch][net], (ch, net))
 
 
 extra_riser_ends = {}
@@ -175,8 +187,7 @@ extra_riser_ends = {}
 
 def label(net, channel_name):
     yt = tracks[channel_name][net]
-    xs = riser_points[(channel_name, net)] + ([RISER_X[net]] if net in RISER_X else [])
-    x1, x2 = min(xs) - 0.145, max(xs) + 0.145
+    x1, x2 = spans[(channel_name, net)]
     box("m3pin", x1, yt - 0.1, x2, yt + 0.1)
     top.shapes(L["m3text"]).insert(pya.DText(net, pya.DTrans((x1 + x2) / 2, yt)))
 
@@ -196,16 +207,23 @@ FIRST_L = "1u"
 # AZ stays left of both, because a fraction of a femtofarad from vx to either moves the
 # ramp delay by several nanoseconds.
 RISER_X = {
-    "VSS": 0.9, "VDD": 1.5, "INT": 2.1, "AZ": 2.7, "az_b": 18.3,
+    "VSS": 0.9, "INT": 1.5, "VDD": 2.1, "AZ": 2.7, "az_b": 18.3,
     "vx": 6.6, "Y2": 9.9, "vw": 11.9, "CMP": 14.0, "VTL": 17.6,
 }
+
+# INT between the supply risers, AZ kept off them
+# AZ's whole swing reaches INT through any coupling, since the auto-zero loop is far
+# slower than AZ's edge. The first stage's AZ gates therefore take a riser of their own
+# right of the inverter, which meets the left riser only in g_pA, beyond a VDD track.
+FIRST_STAGE_AZ_X = 12.7
+SPLIT_CHANNELS = {("g_nA", "AZ")}
 
 y = 0.0
 rail("VSS", y, "ptap1")
 y += 1.4
 
 # first inverter and INT switches
-y = channel("g_nA", y, ["INT", "STROBE", "AZ", "az_b"])
+y = channel("g_nA", y, ["INT", "VSS", "STROBE", "AZ", "az_b"])
 row_na = Row(y + 0.75, "below")
 y = row_na.y + 0.8 + 0.75
 # Y1's tracks keep a free slot from their neighbours, because every femtofarad on Y1
@@ -215,7 +233,7 @@ y += 0.3
 y = channel("sd_pA", y, ["Y1", "", "az_b", "VDD"])
 row_pa = Row(y + 0.75, "above")
 y = row_pa.y + 1.05 + 0.75
-y = channel("g_pA", y, ["INT", "AZ"])
+y = channel("g_pA", y, ["INT", "VDD", "AZ"])
 y += 0.3
 
 vdd_y = y
@@ -252,7 +270,9 @@ extra_riser_ends["vx"] = [mim_y - 0.3]
 via("v4", RISER_X["vx"], mim_y - 0.3)
 
 # row nA: first inverter at the bottom edge, next to the toggle's replica
-device(row_na, "nmos", FIRST_N_W, FIRST_L, 3.4, ["VSS", "Y1", "INT"], "g_nA", "sd_nA")
+# Its gates are contacted at their left ends, which keeps INT's tracks short and away
+# from Y1's riser.
+device(row_na, "nmos", FIRST_N_W, FIRST_L, 3.4, ["VSS", "Y1", "INT"], "g_nA", "sd_nA", contact_left=True)
 device(row_na, "nmos", "0.5u", "0.13u", 6.3, ["VSS", "Y1", "STROBE"], "g_nA", "sd_nA")
 device(row_na, "nmos", "0.3u", "0.13u", 8.0, ["INT", "az_mid", "AZ"], "g_nA", "sd_nA")
 device(row_na, "nmos", "0.3u", "0.13u", 9.7, ["az_mid", "Y1F", "AZ"], "g_nA", "sd_nA")
@@ -260,7 +280,7 @@ device(row_na, "nmos", "0.3u", "0.13u", 11.4, ["az_mid", "VTL", "az_b"], "g_nA",
 device(row_na, "nmos", "0.3u", "0.13u", 13.1, ["VSS", "az_b", "AZ"], "g_nA", "sd_nA")
 
 # row pA: first inverter and the auto-zero inverter
-device(row_pa, "pmos", FIRST_P_W, FIRST_L, 3.4, ["VDD", "Y1", "INT"], "g_pA", "sd_pA")
+device(row_pa, "pmos", FIRST_P_W, FIRST_L, 3.4, ["VDD", "Y1", "INT"], "g_pA", "sd_pA", contact_left=True)
 device(row_pa, "pmos", "0.6u", "0.13u", 13.1, ["VDD", "az_b", "AZ"], "g_pA", "sd_pA")
 
 # row pB: vx on the left of the second stage, Y2 and the output NOR on its right
@@ -285,7 +305,15 @@ device(row_nb, "nmos", "0.3u", "0.13u", 16.4, ["az2_mid", "VTL", "az_b"], "g_nB"
 # n-well over both PMOS rows and the VDD tap
 box("nwell", 0.45, tracks["sd_pA"]["VDD"] - 0.5, WIDTH - 0.45, nwell_top)
 
+# INT's shields
+# The VDD riser runs down to g_nA so that INT's riser has a supply on either side.
+int_reach = max(max(riser_points[(ch, "INT")]) for ch in ("g_nA", "g_pA"))
+shield("g_nA", "VSS", int_reach)
+shield("g_pA", "VDD", int_reach)
+extra_riser_ends["VDD"] = [tracks["g_nA"]["INT"]]
+
 risers(RISER_X)
+riser("AZ", FIRST_STAGE_AZ_X, ["g_nA", "g_pA"])
 lone_tracks(RISER_X)
 
 # VSS shield on Metal4 between the vx riser and the Y2 and vw risers
