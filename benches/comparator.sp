@@ -66,12 +66,20 @@ let t_az = 2.375e-6
 let t_strobe = 8.775e-6
 let t_fc = 8.8e-6
 let half = vhalf
+let missing = 0
 
 * slope of the discharge, from the longest one
+let v_early = -1
+let v_late = -1
+let vm_v = -1
 meas tran v_early find v(int6) at=9.8u
 meas tran v_late find v(int6) at=13.8u
-let slope = (v_early - v_late) / 4e-6
 meas tran vm_v find v(int1) at=2.37u
+let slope = (v_early - v_late) / 4e-6
+if (v_late < 0) | (slope <= 0) | (vm_v < 0)
+  echo "comparator: no discharge slope or trip point"
+  let missing = missing + 1
+end
 
 * Each copy's delay runs from the time at which INT's discharge line, taken
 * 10 ns into the fixed current, meets V_M to the last fall of CMP from
@@ -81,17 +89,29 @@ meas tran vm_v find v(int1) at=2.37u
 let delay_ns = 0
 let k = 1
 while k le 6
+  let vm = -1
+  let v_10 = -1
   meas tran vm find v(int$&k) at=2.37u
   meas tran v_10 find v(int$&k) at=8.81u
+  if (vm < 0) | (v_10 < 0)
+    echo "copy $&k: no INT"
+    let missing = missing + 1
+  end
   let v_line = v_10 + slope * 10e-9
   let t_int = t_fc
   if v_line > vm
     let t_int = t_fc + (v_line - vm) / slope
   end
+  let t_cmp = -1
   meas tran t_cmp when v(cmp$&k)=$&half fall=last from=$&t_strobe
-  let delay_ns_$&k = 1e9 * (t_cmp - t_int)
-  if abs(delay_ns_$&k) > abs(delay_ns)
-    let delay_ns = delay_ns_$&k
+  if t_cmp > t_strobe
+    let delay_ns_$&k = 1e9 * (t_cmp - t_int)
+    if abs(delay_ns_$&k) > abs(delay_ns)
+      let delay_ns = delay_ns_$&k
+    end
+  else
+    echo "copy $&k: CMP never falls on the ramp"
+    let missing = missing + 1
   end
   let k = k + 1
 end
@@ -107,20 +127,29 @@ let nst6 = v(x6.nst)
 let cmp_ready_ns = 1e6
 let k = 1
 while k le 6
+  let t_nst = -1
+  let t_back = -1
   meas tran t_nst when nst$&k=$&half rise=1 from=$&t_az
-  meas tran cmp_at find v(cmp$&k) at=$&t_nst
-  meas tran cmp_least min v(cmp$&k) from=$&t_az to=$&t_nst
-  if cmp_at > half
-    let t_back = t_az
-    if cmp_least < half
-      meas tran t_back when v(cmp$&k)=$&half rise=last from=$&t_az to=$&t_nst
+  if t_nst > t_az
+    meas tran cmp_at find v(cmp$&k) at=$&t_nst
+    meas tran cmp_least min v(cmp$&k) from=$&t_az to=$&t_nst
+    if cmp_at > half
+      let t_back = t_az
+      if cmp_least < half
+        meas tran t_back when v(cmp$&k)=$&half rise=last from=$&t_az to=$&t_nst
+      end
+    else
+      meas tran t_back when v(cmp$&k)=$&half rise=1 from=$&t_nst
+    end
+  end
+  if t_back >= t_az
+    let ready_ns_$&k = 1e9 * (t_nst - t_back)
+    if ready_ns_$&k < cmp_ready_ns
+      let cmp_ready_ns = ready_ns_$&k
     end
   else
-    meas tran t_back when v(cmp$&k)=$&half rise=1 from=$&t_nst
-  end
-  let ready_ns_$&k = 1e9 * (t_nst - t_back)
-  if ready_ns_$&k < cmp_ready_ns
-    let cmp_ready_ns = ready_ns_$&k
+    echo "copy $&k: no NSTEER edge, or CMP never high again after AZ opens"
+    let missing = missing + 1
   end
   let k = k + 1
 end
@@ -128,9 +157,13 @@ end
 meas tran leak_a avg i(vleak) from=5u to=8.5u
 let v_m_mv = 1000 * vm_v
 let int_leak_pa = 1e12 * abs(leak_a)
-print delay_ns_1 delay_ns_2 delay_ns_3 delay_ns_4 delay_ns_5 delay_ns_6
-print ready_ns_1 ready_ns_2 ready_ns_3 ready_ns_4 ready_ns_5 ready_ns_6
-print v_m_mv delay_ns cmp_ready_ns int_leak_pa
+print int_leak_pa
+if missing = 0
+  print v_m_mv
+  print delay_ns_1 delay_ns_2 delay_ns_3 delay_ns_4 delay_ns_5 delay_ns_6
+  print ready_ns_1 ready_ns_2 ready_ns_3 ready_ns_4 ready_ns_5 ready_ns_6
+  print delay_ns cmp_ready_ns
+end
 .endc
 
 .end

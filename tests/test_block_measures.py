@@ -181,98 +181,151 @@ def test_cascode_without_the_swept_source_gives_no_linearity():
 # comparator
 
 V_M = 0.47
-SLOPE = 0.02  # V/us of the stand-in's down ramp
+C_INT = 6.4e-12
+SLOPE = 100e-9 / C_INT          # V/s in the fixed current
+CODES = (0.5, 1.5, 8, 64, 160, 250)
+T_AZ, T_FIX, T_STROBE, T_FC = 2.375e-6, 2.4e-6, 8.775e-6, 8.8e-6
+T_NST = T_FIX + 1.1e-9
 
 
-def comparator_stand_in(edges, v_m=V_M, stop=None, leak="Vleak held int2 0", node="int", start=1.2,
-                        auto_zero=None):
-    """INT reaches v_m in the auto-zero (along the PWL points auto_zero), rises
-    60 mV in the fixed time and falls at 20 mV/us from 8.8 us, so it crosses
-    v_m at 11.8 us. From `stop` (us) on it stays where it is. CMP starts at
-    `start` and has 2 ns edges at `edges`, each given as the time (us) of its
-    0.6 V crossing and "fall" or "rise"."""
-    if auto_zero is None:
-        auto_zero = f"0 0.6 2u 0.6 2.1u {v_m}"
-    peak = v_m + 0.06
-    if stop is None:
-        ramp = f"13.4u {peak - SLOPE * 4.6:.9e}"
-    else:
-        held = peak - SLOPE * (stop - 8.8)
-        ramp = f"{stop}u {held:.9e} 13.4u {held:.9e}"
-    points = [f"0 {start}"]
-    level = start
-    for time, edge in edges:
-        after = 0 if edge == "fall" else 1.2
-        points.append(f"{time - 0.001:.4f}u {level} {time + 0.001:.4f}u {after}")
-        level = after
-    points.append(f"13.4u {level}")
-    return f"""
-Vint {node} 0 pwl({auto_zero} 2.4u {v_m} 8.8u {peak} {ramp})
-Vcmp cmp 0 pwl({' '.join(points)})
-Rcmp cmp 0 10k
-Vheld held 0 0.57
+def crossing(k, offset=0.0):
+    """Time at which copy k's INT meets V_M in the fixed current."""
+    return T_FC + (CODES[k - 1] * 0.390625e-3 + offset) / SLOPE
+
+
+def comparator_copy(k, delay, back=None, nst=T_NST, offset=0.0, fall=True):
+    """Copy k: INT rises 0.39 mV per ideal code (plus offset) in the fixed time and
+    falls at SLOPE. CMP falls `delay` after INT meets V_M, and INT stops there if
+    that comes first. With `back`, CMP drops 5 ns after AZ opens and is high again
+    at `back`. NSTEER crosses half the rail at `nst`."""
+    peak = V_M + CODES[k - 1] * 0.390625e-3 + offset
+    t_cmp = crossing(k, offset) + delay
+    t_stop = min(t_cmp, 15.3e-6) if delay < 0 else 15.3e-6
+    end = peak - SLOPE * (t_stop - T_FC)
+    cmp = ["0 1.2"]
+    if back is not None:
+        cmp.append(f"{T_AZ + 4.5e-9:.6e} 1.2 {T_AZ + 5.5e-9:.6e} 0 {back - 0.5e-9:.6e} 0 {back + 0.5e-9:.6e} 1.2")
+    if fall:
+        cmp.append(f"{t_cmp - 0.5e-9:.6e} 1.2 {t_cmp + 0.5e-9:.6e} 0")
+    cmp.append("16u " + ("0" if fall else "1.2"))
+    return (f"Vint{k} int{k} 0 pwl(0 0.6 2u 0.6 2.1u {V_M} {T_FIX:.6e} {V_M} {T_FC:.6e} {peak:.9f} "
+            f"{t_stop:.6e} {end:.9f} 16u {end:.9f})\n"
+            f"Vcmp{k} cmp{k} 0 pwl({' '.join(cmp)})\n"
+            f"X{k} nst_edge t_edge={nst:.6e}\n")
+
+
+def comparator_stand_in(delays, backs=(None,) * 6, nsts=(T_NST,) * 6, falls=(True,) * 6,
+                        leak="Vleak held int_leak 0"):
+    copies = "".join(comparator_copy(k, delays[k - 1], backs[k - 1], nsts[k - 1], fall=falls[k - 1])
+                     for k in range(1, 7))
+    return f""".csparam vhalf=0.6
+.subckt nst_edge t_edge=1u
+Vnst nst 0 pwl(0 0 {{t_edge - 0.5n}} 0 {{t_edge + 0.5n}} 1.2 16u 1.2)
+Rnst nst 0 10k
+.ends
+{copies}Vheld held 0 0.57
 {leak}
-Ileak int2 0 pwl(0 1n 4.99u 1n 5u 20p 8.5u 90p 8.51u 1n)
-.tran 2n 13.4u 0 5n
+Ileak int_leak 0 pwl(0 1n 4.99u 1n 5u 20p 8.5u 90p 8.51u 1n)
+.tran 1n 16u 0 5n
 """
 
 
-# a kick of CMP at the start of the fixed time
-KICK = [(3.0, "fall"), (3.1, "rise")]
+DELAYS = (7e-9, 11e-9, 3.5e-9, 5.5e-9, 6e-9, 4.8e-9)
 
 
-def test_comparator_trip_point_delay_and_leak():
-    figures, _ = run("comparator.sp", comparator_stand_in(KICK + [(11.812, "fall")]))
+def test_comparator_trip_point_delays_and_leak():
+    figures, _ = run("comparator.sp", comparator_stand_in(DELAYS))
     assert figures["v_m_mv"] == pytest.approx(470.0, abs=0.01)
-    assert figures["delay_ns"] == pytest.approx(12.0, abs=0.1)
+    for k in range(1, 7):
+        assert figures[f"delay_ns_{k}"] == pytest.approx(1e9 * DELAYS[k - 1], abs=0.3)
+    assert figures["delay_ns"] == pytest.approx(11.0, abs=0.3)
     # 20 pA to 90 pA across 5 us to 8.5 us, and 1 nA on either side
     assert figures["int_leak_pa"] == pytest.approx(55.0, abs=0.1)
 
 
 def test_comparator_leak_into_int_counts_as_much_as_one_out():
-    stand_in = comparator_stand_in(KICK + [(11.812, "fall")]).replace("Ileak int2 0", "Ileak 0 int2")
+    stand_in = comparator_stand_in(DELAYS).replace("Ileak int_leak 0", "Ileak 0 int_leak")
     figures, _ = run("comparator.sp", stand_in)
     assert figures["int_leak_pa"] == pytest.approx(55.0, abs=0.1)
 
 
-def test_comparator_delay_from_its_own_trip_point():
-    figures, _ = run("comparator.sp", comparator_stand_in([(11.825, "fall")], v_m=0.5))
-    assert figures["v_m_mv"] == pytest.approx(500.0, abs=0.01)
-    assert figures["delay_ns"] == pytest.approx(25.0, abs=0.1)
+def test_comparator_takes_the_delay_of_the_largest_size_in_either_order():
+    delays = (7e-9, 11e-9, 3.5e-9, -18e-9, 6e-9, 4.8e-9)
+    figures, _ = run("comparator.sp", comparator_stand_in(delays))
+    assert figures["delay_ns"] == pytest.approx(-18.0, abs=0.3)
+    figures, _ = run("comparator.sp", comparator_stand_in(tuple(reversed(delays))))
+    assert figures["delay_ns"] == pytest.approx(-18.0, abs=0.3)
+    delays = (21e-9, 11e-9, 3.5e-9, -18e-9, 6e-9, 4.8e-9)
+    figures, _ = run("comparator.sp", comparator_stand_in(delays))
+    assert figures["delay_ns"] == pytest.approx(21.0, abs=0.3)
 
 
-def test_comparator_early_fire_gives_a_negative_delay():
-    # CMP falls 100 ns before the crossing and INT stops there
-    figures, _ = run("comparator.sp", comparator_stand_in([(11.7, "fall")], stop=11.7))
-    assert figures["delay_ns"] == pytest.approx(-100.0, abs=0.1)
-
-
-def test_comparator_takes_the_last_fall():
-    # a bounce after the crossing: the second fall, 200 ns after it, is the figure
-    edges = [(11.812, "fall"), (11.9, "rise"), (12.0, "fall")]
-    figures, _ = run("comparator.sp", comparator_stand_in(edges))
-    assert figures["delay_ns"] == pytest.approx(200.0, abs=0.1)
-
-
-def test_comparator_rise_at_the_crossing_gives_no_delay():
-    stand_in = comparator_stand_in([(11.812, "rise")], start=0)
-    assert no_figure("comparator.sp", stand_in, "delay_ns")
+def test_comparator_fall_inside_the_fixed_time_is_a_negative_delay():
+    # the code-0.5 copy fires 5 ns after STROBE's release, and INT stops there
+    delays = (T_STROBE + 5e-9 - crossing(1),) + DELAYS[1:]
+    figures, _ = run("comparator.sp", comparator_stand_in(delays))
+    assert figures["delay_ns_1"] < -25.0
+    assert figures["delay_ns"] == pytest.approx(figures["delay_ns_1"])
 
 
 def test_comparator_no_fall_on_the_ramp_gives_no_delay():
-    # INT still settles towards V_M when CMP falls
-    settling = "0 0.6 2.3u 0.472 2.36u 0.4702 2.37u 0.47"
-    stand_in = comparator_stand_in([(2.36, "fall"), (2.5, "rise")], auto_zero=settling)
-    assert no_figure("comparator.sp", stand_in, "delay_ns")
+    falls = (True, True, False, True, True, True)
+    stand_in = comparator_stand_in(DELAYS, falls=falls)
+    figures, output = run("comparator.sp", stand_in)
+    assert "delay_ns" not in figures and "cmp_ready_ns" not in figures
+    assert "copy 3: CMP never falls" in output
+
+
+def test_comparator_fall_before_the_strobe_release_is_no_decision():
+    # CMP of copy 2 falls 100 ns before STROBE's release and stays low
+    stand_in = comparator_stand_in(DELAYS).replace(
+        "Vcmp2 cmp2 0 pwl(", "Vcmp2 cmp2 0 pwl(0 1.2 8.675u 1.2 8.676u 0 16u 0) $ ")
+    figures, output = run("comparator.sp", stand_in)
+    assert "delay_ns" not in figures
+    assert "copy 2: CMP never falls" in output
+
+
+def test_comparator_ready_margin_without_a_drop_is_the_whole_clock():
+    figures, _ = run("comparator.sp", comparator_stand_in(DELAYS))
+    assert figures["cmp_ready_ns"] == pytest.approx(1e9 * (T_NST - T_AZ), abs=0.3)
+
+
+def test_comparator_ready_margin_takes_the_least_in_either_order():
+    backs = (None, T_NST - 8e-9, None, T_NST - 3e-9, None, None)
+    figures, _ = run("comparator.sp", comparator_stand_in(DELAYS, backs=backs))
+    assert figures["ready_ns_2"] == pytest.approx(8.0, abs=0.3)
+    assert figures["cmp_ready_ns"] == pytest.approx(3.0, abs=0.3)
+    figures, _ = run("comparator.sp", comparator_stand_in(DELAYS, backs=tuple(reversed(backs))))
+    assert figures["cmp_ready_ns"] == pytest.approx(3.0, abs=0.3)
+
+
+def test_comparator_still_low_at_nsteer_gives_a_negative_margin():
+    backs = (None, None, T_NST + 0.6e-9, None, None, None)
+    figures, _ = run("comparator.sp", comparator_stand_in(DELAYS, backs=backs))
+    assert figures["cmp_ready_ns"] == pytest.approx(-0.6, abs=0.3)
+
+
+def test_comparator_margin_from_each_copy_s_own_nsteer():
+    nsts = (T_NST,) * 5 + (T_NST - 10e-9,)
+    backs = (None,) * 5 + (T_NST - 6e-9,)
+    figures, _ = run("comparator.sp", comparator_stand_in(DELAYS, backs=backs, nsts=nsts))
+    assert figures["cmp_ready_ns"] == pytest.approx(-4.0, abs=0.3)
+
+
+def test_comparator_without_nsteer_gives_no_margin():
+    stand_in = comparator_stand_in(DELAYS).replace("X4 nst_edge", "X4 nst_edge t_edge=20u $")
+    figures, output = run("comparator.sp", stand_in)
+    assert "cmp_ready_ns" not in figures
+    assert "copy 4: no NSTEER edge" in output
 
 
 def test_comparator_without_the_leak_copy_gives_no_leak():
-    stand_in = comparator_stand_in([(11.812, "fall")], leak="Vother held int2 0")
+    stand_in = comparator_stand_in(DELAYS, leak="Vother held int_leak 0")
     assert no_figure("comparator.sp", stand_in, "int_leak_pa")
 
 
 def test_comparator_without_int_gives_no_trip_point():
-    stand_in = comparator_stand_in([(11.812, "fall")], node="other")
+    stand_in = comparator_stand_in(DELAYS).replace("Vint1 int1 0", "Vint1 other1 0")
     assert no_figure("comparator.sp", stand_in, "v_m_mv")
     assert no_figure("comparator.sp", stand_in, "delay_ns")
 
