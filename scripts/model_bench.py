@@ -14,6 +14,10 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 I_REF = 100e-9
 RAMP_FROM_NA, RAMP_TO_NA, RAMP_STEP_NA = 98.0, 202.0, 0.025
 RAMP_POINTS = 8
+# ideal codes of the ramp copies; the peak loss is read between the last two
+# of these, where STROBE's release leaves the first stage at its rail
+RAMP_CODES = (-2, -0.5, 0.5, 1.5, 8, 64, 160, 250)
+PEAK_LOSS_FROM, PEAK_LOSS_TO = 64, 250
 
 # Clock edge to the steering switches, plus CMP to the synchroniser. The
 # product's logic switches about 1 ns after its edge, with the 1 ns edges that
@@ -118,6 +122,19 @@ def parameters(copy, ramp, control_delay):
         lines.append(f"point {ramp[f'overdrive_mv_{k}'] / 1000:.6e} "
                      f"{ramp[f'delay_ns_{k}'] * 1e-9:.6e} {ramp[f'offset_mv_{k}'] / 1000:.6e}")
     return "\n".join(lines) + "\n"
+
+
+def peak_loss_pct(ramp):
+    """How much of INT's peak rise is lost as the peak grows, in percent: the
+    fall of INT's offset from the code-64 copy to the code-250 copy over the
+    rise of their ideal peaks. Charge that leaves INT with P at the end of
+    the fixed time shows here."""
+    low = RAMP_CODES.index(PEAK_LOSS_FROM) + 1
+    high = RAMP_CODES.index(PEAK_LOSS_TO) + 1
+    rise = ramp[f"overdrive_mv_{high}"] - ramp[f"overdrive_mv_{low}"]
+    if rise <= 0:
+        raise BenchError("the ramp copies' peaks do not rise with their codes")
+    return 100 * (ramp[f"offset_mv_{low}"] - ramp[f"offset_mv_{high}"]) / rise
 
 
 # ---- the model in Icarus ----
@@ -255,6 +272,7 @@ def model_bench():
     for k in range(1, RAMP_POINTS + 1):
         print(f"delay_ns_{k} = {ramp[f'delay_ns_{k}']:.6g}")
         print(f"offset_mv_{k} = {ramp[f'offset_mv_{k}']:.6g}")
+    print(f"peak_loss_pct = {peak_loss_pct(ramp):.4g}")
     for current in (110.0, 150.0, 190.0):
         code, _flag, _crossing = code_at(points, current)
         print(f"code_{int(current)} = {code}")

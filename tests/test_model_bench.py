@@ -284,3 +284,25 @@ def test_code_difference_without_a_transistor_code_fails():
         model_bench.code_difference([25, -1000, 230], [25, 127, 230])
     with pytest.raises(BenchError):
         model_bench.code_difference([25, 127], [25, 127, 230])
+
+
+def ramp_offsets(low, high, rise=80.0):
+    """Ramp figures with INT's offset `low` at code 64 and `high` at code 250 (mV)."""
+    ramp = {}
+    for k, code in enumerate(model_bench.RAMP_CODES, start=1):
+        ramp[f"overdrive_mv_{k}"] = 0.39 * code
+        ramp[f"offset_mv_{k}"] = 0.5
+    ramp["overdrive_mv_6"], ramp["overdrive_mv_8"] = 25.0, 25.0 + rise
+    ramp["offset_mv_6"], ramp["offset_mv_8"] = low, high
+    return ramp
+
+
+def test_peak_loss_from_the_offsets_of_codes_64_and_250():
+    # 0.4 mV lost over 80 mV of rise is 0.5 %; the other copies do not count
+    assert model_bench.peak_loss_pct(ramp_offsets(0.1, -0.3)) == pytest.approx(0.5)
+    assert model_bench.peak_loss_pct(ramp_offsets(-0.3, 0.1)) == pytest.approx(-0.5)
+
+
+def test_peak_loss_without_a_rise_fails():
+    with pytest.raises(BenchError):
+        model_bench.peak_loss_pct(ramp_offsets(0.1, -0.3, rise=0.0))
