@@ -222,7 +222,6 @@ def sink(xc, drain_net, channel_name):
     box("m1", pad_x - 0.15, pad_y - 0.16, pad_x + 0.15, pad_y + 0.16)
     via("v1", pad_x, pad_y)
     stub(pad_x, pad_y, channel_name, "VDD")
-    return gate.top
 
 
 # floorplan: sinks upright along the left edge, the cascodes beside them, the P pair on top
@@ -244,7 +243,7 @@ rail_top = y + 1.0
 SINK_BOTTOM = y + 1.5
 y += 1.7
 
-# thick-oxide drops, the test switch and inverter
+# thick-oxide drops, the test switch, the test and PSTEER inverters
 nwell_bottom = y - 0.3
 y = channel("sd_pC", y, ["VDD", "y1a", "y2a", "TESTI", "COL", "testb", "psteer_b"])
 row_pc = Row(y + 0.75, "above")
@@ -263,6 +262,8 @@ row_pd = Row(y + 0.75, "above")
 y = row_pd.y + 1.0 + 0.75
 y = channel("g_pD", y, ["VSS", "PSTEER", "gate_pint"])
 y += 0.3
+
+# The well's one tap sits at mid-height, so that every PMOS stays within 20 um of it (LU.a).
 vdd_y = y
 rail("VDD", y, "ntap1", tap_from=WELL_LEFT + 0.4)
 y += 1.6
@@ -295,6 +296,7 @@ device(row_pc, "pmosHV", "0.3u", "1.5u", 8.5, ["y2a", "VDD", "VSS"], "g_pC", "sd
 device(row_pc, "pmosHV", "0.5u", "1u", 11.5, ["TESTI", "COL", "testb"], "g_pC", "sd_pC")
 device(row_pc, "pmos", "0.6u", "0.13u", 14.8, ["VDD", "testb", "TEST"], "g_pC", "sd_pC")
 device(row_pc, "pmos", "0.6u", "0.13u", 16.6, ["VDD", "psteer_b", "PSTEER"], "g_pC", "sd_pC")
+# one thick-oxide region over the three, whose own regions would stand too close
 box("tgo", ROW_LEFT - 0.62, row_pc.y - 0.7, 11.5 + 1.68 + 0.62, row_pc.y + 0.5 + 0.8)
 
 device(row_pb, "pmos", "0.15u", "7u", ROW_LEFT, ["y2a", "y2", "VSS"], "g_pB", "sd_pB")
