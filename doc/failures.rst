@@ -294,14 +294,27 @@ The first row after power-up read low at fast_hot
 
 Time reversal in the co-simulation
    At slow_cold two of three sweeps of other currents printed "time reversal
-   in Icarus Shim VPI" at a clock edge, so the run was void. d_cosim cannot
-   step back. When Icarus answered a clock edge more than its output delay
-   (1 ns) after the edge, d_cosim cut ngspice's step back to the edge, and a
-   step rejected there then landed before it. With a delay of 10 ns, the
-   longest step of these benches, no step is cut. The control's outputs then
-   reach the column 10 ns after each edge, against about 1 ns in the
-   product, which moves every crossing 0.4 of a clock later. More Newton
+   in Icarus Shim VPI" at a clock edge, so the run was void. d_cosim runs
+   Icarus only on an accepted step and cannot step back. A step that crossed
+   a clock edge could end up to 10 ns after it. Where the logic answered that
+   edge more than its output delay back, d_cosim cut the step back to the
+   edge, and if the shorter step was rejected once more it landed before the
+   edge that Icarus had already passed. The first cut therefore ran with a
+   delay of 10 ns, the longest step, so that no step was ever cut, but the
+   control's outputs then reached the column 10 ns after each edge, against
+   about 1 ns in the product, and every code read 0.4 LSB high. More Newton
    iterations (itl4 of 100) did not help.
+
+   At 1 ns the codes bench stopped the same way at slow_cold on the first
+   edge after reset (2.11 us). The accepted step from 2.106 us ended 1.2 ns
+   past the edge, the cut step to 2.1103 us was shortened again, and the next
+   try ended at 2.1095 us. A triangle from a pulse source, meant to put a
+   breakpoint 0.5 ns after each edge, left the time points where they were.
+   The clock subcircuit now carries a sawtooth PWL that repeats every clock
+   and puts a breakpoint on each rising edge, so the logic answers an edge
+   on the edge's own time point and no step is cut. The code and whole-circuit
+   benches run at 1 ns at every corner. The slow_cold codes run took 2.9
+   minutes of CPU, against 1.8 at 10 ns.
 
 Timestep too small at the comparator's fall
    Converting 150 nA as the first row at fast_hot stopped at 58.09 us with
@@ -347,6 +360,20 @@ Codes below the range came out as 1 and 2
    carries a sixth copy 2 codes below the range, whose delay counts from
    the start of the fixed current. At typical it is 16.0 ns (model bench,
    core extracted), inside a clock with the product's control delay.
+
+A current just below the range read code 1 at slow_cold
+   The model read 98 to 100.45 nA as code 1 with no flag at slow_cold
+   (design review, "Found with the model"). STROBE held Y1 at 0 V until the
+   fixed current began, and with INT a fraction of an LSB below V_M the first
+   stage took 26 to 29 ns to climb back, so CMP fell after the first
+   synchroniser edge. STROBE now ends one clock before the fixed time. The
+   first stage has then left its clamp before the fixed current starts, the
+   ramp copies at ideal codes -2 and -0.5 fall 6 and 18 ns into the fixed
+   current at slow_cold, and the model's first transition is to code 1 at
+   every corner (``model`` bench, core extracted). The release lifts INT by
+   up to about 0.3 mV where INT sits within a few mV of V_M, because Y1's
+   swing couples back through the first stage, so the lowest ramp copies
+   carry a small positive offset.
 
 Three measures that read a broken run as good
    Stand-in tests of each bench's own measures found three that printed a
