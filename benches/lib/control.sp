@@ -52,14 +52,16 @@ Aclock VSS CLK counter_clock
 Vreset reset_src VSS pwl(0 0 {release} 0 {release+1n} {vdd})
 Rreset reset_src RST_N 50
 
-* Every rising edge is a time point of the analog solver. d_cosim runs Icarus
-* only on an accepted step, so without these points a step that crossed an
-* edge ended up to 10 ns after it. Where the logic answered that edge more
-* than its 1 ns delay back, d_cosim cut the step back to the edge, and a cut
-* step rejected once more landed before the edge that Icarus had already
-* passed ("time reversal in Icarus Shim", at slow_cold on the first edge after
-* reset). A sawtooth that repeats every clock puts a breakpoint on each edge;
-* it drives nothing but its own load.
-Vedge edge_mark VSS pwl(0 0 10n 0 35n 1 r=10n)
+* The analog solver gets a time point 0.5 ns after every rising edge.
+* d_cosim runs Icarus only on an accepted step, so without these points a
+* step that crossed an edge ended up to 10 ns after it. Where the logic
+* answered that edge more than its 1 ns delay back, d_cosim cut the step back
+* to the edge, and a cut step rejected once more landed before the edge that
+* Icarus had already passed ("time reversal in Icarus Shim", at slow_cold on
+* the first edge after reset). A sawtooth that repeats every clock puts the
+* breakpoints there; it drives nothing but its own load. With the points on
+* the edges themselves, the whole-circuit bench stopped with "timestep too
+* small" 1 ns after the edge that ends the power-up samples.
+Vedge edge_mark VSS pwl(0 0 10.5n 0 35.5n 1 r=10.5n)
 Redge edge_mark VSS 1Meg
 .ends clock_reset
