@@ -35,21 +35,21 @@ The circuit follows the column architecture of "A Locally-Adaptive Imager"
 ```
  VDDPIX
    |
- [pixel x 128 rows] --COL--> [col_cascode] --P--+--> INT    (fixed time)
-   (row select low)           (TESTI, TEST)     +--> VTL    (reset, fixed current)
+ [pixel x 128 rows] --COL--> [col_cascode, P pair] --+--> INT    (fixed time)
+   (row select low)           (TESTI, TEST)           +--> VTL    (reset, fixed current)
  IREF 100 nA, 0.2 pF --[si_cell: sample switch]--> N --+--> INT  (fixed time, fixed current until CMP falls)
    parking si_cell on the same line                    +--> VTL  (otherwise, unless BUSY)
- [toggle]: steering, VTL replica, C_INT 6.4 pF on INT
+ [toggle]: N steering, VTL replica, C_INT 6.4 pF on INT
  [comparator]: auto-zeroed inverter chain on INT --> CMP --> code register (rtl/)
 ```
 
 | Block | File | Contents |
 |---|---|---|
 | pixel | `spice/pixel.sp` | five thick-oxide PMOS (reset, shutter, anti-blooming, transconductor, row select), p+/n-well photodiode with its node out as PD for the photocurrent, 255 fF storage MIM |
-| col_cascode | `spice/col_cascode.sp` | two lv PMOS cascodes with their own bias branches, thick-oxide test-current switch |
+| col_cascode | `spice/col_cascode.sp`, `layout/col_cascode.py` | two lv PMOS cascodes with their own bias branches, the P steering pair with its break-before-make gates at the cascode's drain, thick-oxide test-current switch |
 | si_cell | `spice/si_cell.sp`, `layout/si_cell.py` | sg13_hv_nmos memory transistor (2/20 um) with cascode and C_G (18.6 x 16.5 um MIM), hv PMOS gate switch and dummy whose well follows a replica of the gate level, sample switch with a 50 ns local delay, BUSY out |
-| toggle | `spice/toggle.sp`, `layout/toggle.py` | steering of P and N (N has a third state while BUSY), VTL replica, C_INT as four MIM quarters side by side |
-| comparator | `spice/comparator.sp`, `layout/comparator.py` | auto-zeroed first inverter with a T-switch on INT, STROBE clamp, AC-coupled second stage auto-zeroed through a T-switch, output with a hold during reset |
+| toggle | `spice/toggle.sp`, `layout/toggle.py` | steering of N (with a third state while BUSY), VTL replica, C_INT as four stacked MIM quarters |
+| comparator | `spice/comparator.sp`, `layout/comparator.py` | auto-zeroed first inverter with a T-switch on INT, STROBE clamp, AC-coupled second stage auto-zeroed through a T-switch, output held high by a latch from AZ until STROBE rises |
 | column | `spice/column.sp` | joins the blocks, with a kit `sg13g2_buf_1` on every control input |
 | control | `rtl/`, `flow/` | SI sample sequencing, shared counter, each column's gated synchroniser and code register; taken through the kit's OpenROAD flow |
 | model | `model/column_model.sv` | real-number SystemVerilog model of one column, with its figures from block runs |
@@ -75,7 +75,7 @@ The circuit follows the column architecture of "A Locally-Adaptive Imager"
 |---|---|---|
 | SI sample of the next cell | 160 | SAMPLE of that cell; the next row is selected |
 | Reset | 96 | AZ (opens one clock early), P and N on VTL |
-| Fixed time | 256 | PSTEER, NSTEER, STROBE |
+| Fixed time | 256 | PSTEER, NSTEER, STROBE (ends one clock early) |
 | Fixed current | 264 | NSTEER until CMP falls |
 
 At power-up the control selects the first row with P on VTL for 20 us, then
