@@ -35,9 +35,13 @@ Xcol vdd 0 col iref testi test_en sample az strobe psteer nsteer cmp int column
 
 .control
 save v(cmp)
-tran 2n 18.5u 0 10n
-* the fixed current starts when PSTEER falls at 13.8 us
-meas tran t_fall when v(cmp)=0.6 fall=last
+tran 2n 20.4u 0 10n
+
+* The fall is searched only in the fixed current, from PSTEER's fall at
+* 13.8 us to its end at 20.4 us, which bounds the code to 0 to 264. A column
+* that never falls there fails the measure and voids its run; a fall in
+* reset or the fixed time would otherwise read as a code far below zero.
+meas tran t_fall when v(cmp)=0.6 fall=last from=13.8u to=20.4u
 let code_lsb = (t_fall - 13.8e-6) / 25e-9
 print code_lsb
 .endc

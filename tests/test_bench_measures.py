@@ -84,6 +84,19 @@ def test_colmatch_rising_edge_is_no_crossing():
     assert "code_lsb" not in figures
 
 
+def test_colmatch_fall_before_the_fixed_current_is_no_code():
+    # falls once in reset, before STROBE rises, and stays low through the ramp
+    cmp = "0 1.2 7.3u 1.2 7.301u 0 20.4u 0"
+    figures, _ = run("colmatch.sp", colmatch_stand_in(cmp))
+    assert "code_lsb" not in figures
+
+
+def test_colmatch_reads_to_the_end_of_the_fixed_current():
+    cmp = "0 1.2 19.8u 1.2 19.801u 0 20.4u 0"
+    figures, _ = run("colmatch.sp", colmatch_stand_in(cmp))
+    assert figures["code_lsb"] == pytest.approx(240.0, abs=0.05)
+
+
 def bits_pwl(name, codes, times, level=1.2):
     """PWL sources for the bits of each code, held from each time on."""
     lines = []
