@@ -58,23 +58,31 @@ flow:
 
 # ---- end of logic and flow ----
 
+# Every simulation of the configuration reads the drawn cells' GDS, so each
+# target below that runs one depends on gds as well as on the control.
+
 # one bench at one corner: make codes CORNER=slow_cold
-$(BENCHES): rtl
+$(BENCHES): rtl gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the whole circuit at typical, with its codes and pixel currents
-run: rtl
+run: rtl gds
 	signoff sim $(CONFIG) top --corner typical
 
 # Longer records, outside CI. Each writes its runs under build/records/.
 RECORDS := build/records
-SWEEP_SETS := 103.1,128.1,153.1,178.1 111.3,136.3,161.3,186.3 119.7,144.7,169.7,194.7 150,110,110,150
+SWEEP_SETS := 103.1,128.1,153.1,178.1 111.3,136.3,161.3,186.3 119.7,144.7,169.7,194.7 \
+              100.2,133.4,166.6,199.8 150,110,110,150
+SWEEP_CORNERS := typical slow_cold fast_hot
+.PHONY: $(SWEEP_CORNERS:%=sweep-%)
 
-# twelve currents over the range at both extreme corners, and a case that tells
-# the first row after power-up from the low end of the range
-sweep: sweep-slow_cold sweep-fast_hot
+# sixteen currents over the range, two of them within an LSB of its ends, at
+# three corners, and a case that tells the first row after power-up from the
+# low end of the range
+sweep: $(SWEEP_CORNERS:%=sweep-%)
 
-sweep-%: rtl
+# The corners share one gds prerequisite, so make -j draws each cell once.
+$(SWEEP_CORNERS:%=sweep-%): sweep-%: rtl gds
 	@for set in $(SWEEP_SETS); do \
 	  set -- $$(echo $$set | tr , ' '); \
 	  signoff sim $(CONFIG) codes --corner $* -j 1 \
@@ -84,18 +92,18 @@ sweep-%: rtl
 
 # each block's shortest bench at the crossings of the specification's ranges
 CROSSING_BENCHES := pixel cascode si_copy si_settle pcliff comparator
-crossings: rtl
+crossings: rtl gds
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) \
 	  --corner slow_cold,ff_hot_low,slow_cold_bcs,fast_hot_wcs --samples 0 \
 	  --out $(RECORDS)/crossings
 
-# the model's block runs at both extreme corners, and its codes against the sweep's
-model-records: rtl
-	signoff sim $(CONFIG) model --corner slow_cold,fast_hot --samples 0 -j 2 --out $(RECORDS)/model
+# the model's block runs at the sweep's three corners, and its codes against the sweep's
+model-records: rtl gds
+	signoff sim $(CONFIG) model --corner typical,slow_cold,fast_hot --samples 0 -j 2 --out $(RECORDS)/model
 	python3 scripts/model_bench.py compare $(RECORDS)/model $(RECORDS)/sweep
 
 # the matching benches with 30 fixed-seed samples at both extreme corners
-mismatch: rtl
+mismatch: rtl gds
 	signoff sim $(CONFIG) colmatch si_copy --corner slow_cold,fast_hot --samples 30 \
 	  --out $(RECORDS)/mismatch
 
@@ -113,6 +121,9 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: gds plots
 
+# IHP's PCells fail when two KLayout processes draw them at once, so make -j
+# draws the cells one after another.
+.NOTPARALLEL: gds
 gds: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 
 $(BUILD)/gds/%.gds: layout/%.py
