@@ -52,13 +52,15 @@ Cw_col col 0 0.3p
 * the column
 Xcol vdd 0 col iref testi test_en sample0 az strobe psteer nsteer cmp int column
 
-* The configuration's relative tolerance of 1e-4 holds here too. At 1e-3 the
-* solver kept its 10 ns step into the comparator's regenerative edge and then
-* could not leave the last point ("timestep too small" at the fall).
+* The configuration's relative tolerance of 1e-4 holds here too, and steps are
+* at most 5 ns. At 1e-3, and at 1e-4 with 10 ns steps for some currents near
+* the top of the range, the solver kept its longest step into the comparator's
+* regenerative edge and then could not leave the last point ("timestep too
+* small" at the fall).
 
 .control
 save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(ovf) v(int)
-tran 2n 120u 0 10n
+tran 2n 120u 0 5n
 
 * codes, read 200 ns after each row; the bridges swing the full rail
 let half = 0.5
