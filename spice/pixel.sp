@@ -2,7 +2,10 @@
 .subckt pixel VDDPIX VSS VRST RST SH AB SEL COL PD
 
 * photodiode, 8 um x 8 um p+ in the pixel n-well
-xpd PD VDDPIX dpantenna w=8u l=8u                                                   $ 16 % fill, beside the storage MIM
+* The kit's photodiode and MIM carry m=1 so that a multiplier on the pixel's
+* instance reaches them. Without it ngspice multiplies the MOS and the plain
+* capacitors of a multiplied pixel but leaves one photodiode and one MIM.
+xpd PD VDDPIX dpantenna w=8u l=8u m=1                                               $ 16 % fill, beside the storage MIM
 * The photocurrent comes from the bench's light source on PD.
 
 * reset, shutter and anti-blooming drain
@@ -18,7 +21,7 @@ xab VRST AB PD VDDPIX sg13_hv_pmos w=0.3u l=0.5u as=0.12p ad=0.12p ps=1.4u pd=1.
 * storage capacitor
 * The MIM plate also shields the storage node from light. It slows the
 * junction leakage droop and lowers the kTC noise frozen at shutter close.
-xcs g VDDPIX cap_cmim w=10u l=17u                                                   $ 255 fF, retention; beside the 8 um photodiode
+xcs g VDDPIX cap_cmim w=10u l=17u m=1                                               $ 255 fF, retention; beside the 8 um photodiode
 
 * transconductor and row select
 xt x g VDDPIX VDDPIX sg13_hv_pmos w=2u l=4u as=0.8p ad=0.8p ps=4.8u pd=4.8u       $ 100-200 nA over 60 mV

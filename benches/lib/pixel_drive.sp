@@ -24,8 +24,10 @@ Iphoto VDDPIX PD {current}
 * which gives the largest select leakage.
 * The dark rows as one pixel whose devices carry the row count. They draw no
 * mismatch here and see identical terminals, so this equals separate
-* instances (checked against rows127 at typical and fast_hot) at a fraction
-* of the run time.
+* instances (the column-line leakage was checked against rows127 at typical
+* and fast_hot) at a fraction of the run time. The count reaches the kit's
+* photodiode and MIM only because the pixel gives them m=1; before that each
+* multiplied row had one photodiode and one storage MIM.
 .subckt dark_rows VDDPIX VSS VRST RST SH AB COL rows=127
 xrows VDDPIX VSS VRST RST SH AB VDDPIX COL pd pixel m={rows}
 .ends dark_rows
