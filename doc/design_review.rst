@@ -278,9 +278,9 @@ otherwise, and the crossings and sweeps named here are recorded in
      - The cause was the benches' relative tolerance of 1e-3, which let
        the solver keep its 10 ns step into the comparator's regenerative
        edge. They now run at 1e-4 with the default gmin. d_cosim's time
-       reversal at clock edges, seen in the same sweep, is avoided by an
-       output delay of 10 ns. Every bit is preset to a failing value before
-       each read.
+       reversal at clock edges, seen in the same sweep, was first avoided
+       by an output delay of 10 ns (see case 33 for the product's delay).
+       Every bit is preset to a failing value before each read.
      - ``make sweep`` (twelve currents at slow_cold and fast_hot, every run
        finishing); ``tests/test_bench_measures.py`` cuts a run short and
        expects the later rows to fail
@@ -316,10 +316,105 @@ reviewer had raised. Its figures are from ``make model-records`` at commit
        falls, with INT below V_M, takes 26 ns there, and with the logic's
        1 ns it lands after the first synchroniser edge.
      - margin
-     - None yet. In-range codes stay within their rows, because the same
-       delay is an offset of under one count on every code at slow_cold.
-       The datasheet states the
-       case. A faster release of the first stage, or a STROBE that falls a
-       clock early, might mend it. Neither has been tried.
-     - ``model`` bench (its first transition is to code 2 at slow_cold);
-       "The model against the sweep" in "Corners, crossings and mismatch"
+     - STROBE now ends one clock before the fixed time, so the first stage
+       has left its clamp before the fixed current starts. See case 34.
+     - ``model`` bench (row ``first_transition``, code 1 at every corner)
+
+
+Review of the drawn core, the model and the flow
+------------------------------------------------
+
+Three reviewers read the drawn core, the benches, the logic, the model, the
+flow and the documents, and ran short benches of their own on the drawn
+core. The figures in the last column are from the runs named there, with
+the core extracted, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The extracted comparator has 2.04 fF from AZ to INT, whose risers ran
+       0.6 um apart in one channel. AZ's whole swing reaches INT after the
+       auto-zero opens, a constant -1.0 LSB on every code.
+     - margin
+     - AZ's first-stage gates have a riser of their own right of the first
+       inverter, INT's riser runs between the VSS and VDD risers, and VSS
+       and VDD tracks shield INT's tracks in the channels it shares. The
+       extracted coupling is 0.018 fF (``signoff extract``).
+     - ``comparator`` configuration (DRC, LVS, delay); ``codes`` at every
+       corner
+   * - 32
+     - P carries about 27 fF that leave with it at the end of the fixed
+       time, a -0.4 % gain error at every corner, 20 fF of it two wire
+       estimates. Each fF on P costs about 0.04 LSB at code 230.
+     - margin
+     - The P steering pair and its break-before-make gates sit at the
+       cascode's drain in ``col_cascode``, which is drawn and extracted. P
+       is a short local node (3.2 fF of extracted wiring), and the long
+       wire belongs to INT and VTL, which see it in both slopes.
+     - ``col_cascode`` configuration (DRC, LVS, row ``p_cliff``); ``model``
+       bench (row ``peak_loss``, at most 0.12 % at every corner)
+   * - 33
+     - The code benches ran the control through d_cosim with a 10 ns
+       output delay, which adds 0.4 LSB to every code, while the product's
+       flip-flops switch about 1 ns after the clock.
+     - margin
+     - d_cosim runs at 1 ns, with a solver breakpoint 0.5 ns after each
+       clock edge so that no step has to be cut back to an edge. The
+       agreement bench and the model records use the co-simulation's 1.3 ns
+       (1 ns out, 0.3 ns from CMP through its wire and bridge).
+     - ``codes``, ``top`` at every corner, ``agree``
+   * - 34
+     - Below the range the first decision after STROBE falls is Y1's
+       recovery from the clamp, 26 to 29 ns at slow_cold, so 98 to
+       100.45 nA read code 1 with no flag. The delay row was judged at one
+       overdrive with an ideal P.
+     - margin
+     - STROBE ends one clock before the fixed time. The ramp bench carries
+       copies at ideal codes -2, -0.5, 0.5 and 1.5, and the comparator
+       bench judges its delay at the worst of six in-range codes (0.5 to
+       250) on the drawn cascode.
+     - ``model`` bench (row ``first_transition``), ``comparator`` (row
+       ``comparator_delay``); control bench (STROBE falls a clock before
+       PSTEER, with a deliberate test bug that drops the lead)
+   * - 35
+     - Pixel retention is judged at 149 nA, where the darkest pixel droops
+       most.
+     - margin
+     - Not taken up here. The pixel's storage gate and the darkest-pixel
+       judgement are later work, and the row stays on the pending list.
+     - ``pixel_hold`` (row ``pixel_retention``, open)
+   * - 36
+     - colmatch takes CMP's last fall with no window, so a column that never
+       converts reads -256.78 and thirty of them pass.
+     - margin
+     - The fall is searched only in the fixed current, from 13.8 to 20.4 us.
+       With no fall there the measure fails and the run is void.
+     - stand-in tests of ``colmatch.sp`` (a CMP that falls once before
+       STROBE, and a fall late in the fixed current)
+   * - 37
+     - A conversion near the top of the range at typical stopped with
+       "timestep too small".
+     - margin
+     - The stop came from a 10 ns step into the comparator's regenerative
+       edge, as case 28 of the first cut did, not from the dark rows'
+       photodiode, which moved by under 10 pV. The codes bench takes steps of
+       at most 5 ns. The dark rows' multiplier did not reach the pixel's
+       photodiode and MIM, and now does.
+     - ``make sweep`` at typical, slow_cold and fast_hot, with 100.2 and
+       199.8 nA among its currents
+   * - 38
+     - CMP is low for 15 to 21 ns after AZ falls, and may still be low when
+       NSTEER rises, so that N joins INT late.
+     - margin
+     - A latch in the comparator, set by AZ and reset by STROBE, holds CMP
+       high from AZ until STROBE rises.
+     - ``comparator`` (row ``cmp_ready``, CMP high before NSTEER at every
+       corner)
+
