@@ -183,6 +183,19 @@ DRC traps met while drawing
    the SI cell, which left a notch in the generated buried layer (NBL.b); they
    now stand 0.69 um apart.
 
+The column cascode's first compact layout failed DRC
+   The first drawing of the column cascode with its P pair, 85 um tall,
+   was clean. Folded to 48 um, with the two 40 um bias sinks standing
+   upright beside the rows, it failed pSD.b (0.31 um between the pSD of
+   PMOS only 0.52 um apart) and LU.a (PMOS more than 20 um from a well
+   tap). Gaps of 0.72 um and a VDD rail at mid-height cleared both.
+
+Moving AZ's riser was not enough
+   With AZ's riser moved away from INT's but no VDD track beside INT in the
+   upper gate channel, AZ still reached INT with 0.106 fF, because its track
+   there ran over INT's. A VDD shield track brought it to 0.015 fF, and a VDD
+   riser carried down beside INT's keeps Y1 from gaining 0.04 fF to INT.
+
 Column and benches
 ------------------
 
@@ -310,11 +323,17 @@ Time reversal in the co-simulation
    past the edge, the cut step to 2.1103 us was shortened again, and the next
    try ended at 2.1095 us. A triangle from a pulse source, meant to put a
    breakpoint 0.5 ns after each edge, left the time points where they were.
-   The clock subcircuit now carries a sawtooth PWL that repeats every clock
-   and puts a breakpoint on each rising edge, so the logic answers an edge
-   on the edge's own time point and no step is cut. The code and whole-circuit
-   benches run at 1 ns at every corner. The slow_cold codes run took 2.9
-   minutes of CPU, against 1.8 at 10 ns.
+   A sawtooth PWL that repeats every clock then put a breakpoint on each
+   rising edge, so the logic answered an edge on the edge's own time point.
+   The codes bench ran at every corner, but the whole-circuit bench stopped
+   with "timestep too small" 1 ns after the edge that ends the power-up
+   samples, at every corner. Without the sawtooth, or with a 2 ns delay, that
+   run went through, so the stop came from the breakpoint on the edge with
+   the outputs' ramp 1 ns after it. The sawtooth now puts its breakpoint
+   0.5 ns after each rising edge. A step that crosses an edge still ends
+   within d_cosim's 1 ns, so no step is cut, and both benches run at 1 ns at
+   every corner. The slow_cold codes run took 2.9 minutes of CPU, against
+   1.8 at 10 ns.
 
 Timestep too small at the comparator's fall
    Converting 150 nA as the first row at fast_hot stopped at 58.09 us with
@@ -338,6 +357,25 @@ The whole circuit stopped at a row change at fast_hot
    buffer (now a buf_4) drives an estimated row line of 2 mm of Metal2 with
    100 select gates (800 Ohm, 1 pF), and the run finishes at every corner.
 
+
+The codes bench stopped near the top of the range at typical
+   Of twenty sets of four currents run at typical, one (198.2, 192.6, 199.4
+   and 194.8 nA) stopped at 100.01 us in its third row with "timestep too
+   small". Run again with every node saved, the solver had taken its longest
+   step, 10 ns, into the comparator's regenerative edge: the last accepted
+   step took the second stage from 0.86 to 0.74 V, and no shorter step from
+   there converged. The dark rows' photodiode, named where the stop was first
+   seen, moved by under 10 pV across every comparator fall. The codes bench
+   now takes steps of at most 5 ns, and that set finishes with the same codes
+   on the other sets. A run takes about 45 % longer.
+
+The dark rows had one photodiode and one MIM
+   The dark rows are one pixel instance with a multiplier of 127 or 126.
+   ngspice passed it to the kit's MOS and the plain capacitors, but not to the
+   kit's photodiode and MIM, so each multiplied row had a single photodiode
+   and storage MIM. The column-line leakage, which the check against 127
+   separate instances compared, comes from the MOS and matched. The pixel
+   now gives its photodiode and MIM m=1, and the multiplier reaches them.
 
 Model, control flow and measures
 --------------------------------
@@ -374,6 +412,12 @@ A current just below the range read code 1 at slow_cold
    up to about 0.3 mV where INT sits within a few mV of V_M, because Y1's
    swing couples back through the first stage, so the lowest ramp copies
    carry a small positive offset.
+
+colmatch read a column that never converted
+   colmatch took CMP's last fall over the whole run, so a CMP that fell
+   once before STROBE and never on the ramp read -256.78, and thirty such
+   samples would pass the sigma row. The fall is now searched in the fixed
+   current alone, and with none there the measure fails and the run is void.
 
 Three measures that read a broken run as good
    Stand-in tests of each bench's own measures found three that printed a
