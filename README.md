@@ -294,7 +294,7 @@ outside CI, and their results are in "Corners, crossings and mismatch" in
 make -j 2 sweep     # sixteen currents, to within an LSB of both ends, at three corners
 make crossings      # each block's shortest bench at the crossings of the ranges
 make mismatch       # colmatch and si_copy with 30 samples at slow_cold and fast_hot
-make model-records  # the model at slow_cold and fast_hot against the sweep's codes
+make model-records  # the model at the same three corners against the sweep's codes
 ```
 
 ## Sign-off
