@@ -78,7 +78,8 @@ def stub(x, y, channel_name, net):
 
 
 def device(row, pcell, w, l, x, nets, gate_channel, sd_channel, ng=1, contact_left=False):
-    """nets: strip nets left to right, then the gate net."""
+    """nets: strip nets left to right, then the gate net; None leaves a strip or gate
+    without its stub. Returns the gate pads."""
     cell = place(pcell, {"w": w, "l": l, "ng": ng}, x, row.y)
     active = shapes_of(cell, "activ")
     bottom = min(a[1] for a in active) + row.y
@@ -96,9 +97,12 @@ def device(row, pcell, w, l, x, nets, gate_channel, sd_channel, ng=1, contact_le
         else:
             cy = row.y + sy1 + 0.145
         box("m1", cx - 0.145, cy - 0.165, cx + 0.145, cy + 0.165)
+        if net is None:
+            continue
         via("v1", cx, cy)
         stub(cx, cy, sd_channel, net)
 
+    pads = []
     for gx1, gy1, gx2, gy2 in gates:
         cx = x + (gx1 + gx2) / 2
         half = max(0.15, (gx2 - gx1) / 2)
@@ -114,8 +118,10 @@ def device(row, pcell, w, l, x, nets, gate_channel, sd_channel, ng=1, contact_le
         square("cont", cx, pad_y, 0.08)
         box("m1", cx - 0.15, pad_y - 0.16, cx + 0.15, pad_y + 0.16)
         via("v1", cx, pad_y)
-        stub(cx, pad_y, gate_channel, gate_net)
-    return cell
+        pads.append((cx, pad_y))
+        if gate_net is not None:
+            stub(cx, pad_y, gate_channel, gate_net)
+    return pads
 
 
 def rail(net, y, tap, height=1.0):
@@ -205,18 +211,23 @@ FIRST_L = "1u"
 # floorplan, bottom edge abuts the toggle
 # The second stage's input vx and output Y2 are wired on opposite sides of it, and
 # AZ stays left of both, because a fraction of a femtofarad from vx to either moves the
-# ramp delay by several nanoseconds.
+# ramp delay by several nanoseconds. The hold latch and the output NOR's two hold
+# devices sit at the right edge, with AZ and STROBE brought up to them on risers of
+# their own right of every INT and Y1 track.
 RISER_X = {
     "VSS": 0.9, "INT": 1.5, "VDD": 2.1, "AZ": 2.7, "az_b": 18.3,
     "vx": 6.6, "Y2": 9.9, "vw": 11.9, "CMP": 14.0, "VTL": 17.6,
+    "hold": 16.0, "hold_b": 17.0,
 }
+LATCH_AZ_X = 14.5
+LATCH_STROBE_X = 15.0
 
 # INT between the supply risers, AZ kept off them
 # AZ's whole swing reaches INT through any coupling, since the auto-zero loop is far
 # slower than AZ's edge. The first stage's AZ gates therefore take a riser of their own
 # right of the inverter, which meets the left riser only in g_pA, beyond a VDD track.
 FIRST_STAGE_AZ_X = 12.7
-SPLIT_CHANNELS = {("g_nA", "AZ")}
+SPLIT_CHANNELS = {("g_nA", "AZ"), ("g_pB", "AZ")}
 
 y = 0.0
 rail("VSS", y, "ptap1")
@@ -241,16 +252,16 @@ rail("VDD", y, "ntap1")
 y += 1.6
 
 # second stage and output
-y = channel("sd_pB", y, ["VDD", "vw_mid", "vw", "CMP", "Y2"])
+y = channel("sd_pB", y, ["VDD", "vw_mid", "vw", "CMP", "Y2", "hold", "hold_b"])
 row_pb = Row(y + 0.75, "above")
 y = row_pb.y + 1.0 + 0.75
-y = channel("g_pB", y, ["vx", "Y2", "AZ", "vw"], pitch=0.6)
+y = channel("g_pB", y, ["vx", "Y2", "AZ", "vw", "STROBE", "hold", "hold_b"], pitch=0.6)
 nwell_top = y + 0.3
 y += 0.9
 y = channel("g_nB", y, ["az_b", "vw", "AZ", "Y2", "vx"], pitch=0.6)
 row_nb = Row(y + 0.75, "below")
 y = row_nb.y + 0.5 + 0.75
-y = channel("sd_nB", y, ["vx", "VSS", "az2_mid", "Y2F", "Y2", "CMP", "vw", "VTL"])
+y = channel("sd_nB", y, ["vx", "VSS", "az2_mid", "Y2F", "Y2", "CMP", "vw", "VTL", "hold", "hold_b"])
 y += 0.3
 rail("VSS", y, "ptap1")
 y += 1.0
@@ -284,23 +295,48 @@ device(row_pa, "pmos", FIRST_P_W, FIRST_L, 3.4, ["VDD", "Y1", "INT"], "g_pA", "s
 device(row_pa, "pmos", "0.6u", "0.13u", 13.1, ["VDD", "az_b", "AZ"], "g_pA", "sd_pA")
 
 # row pB: vx on the left of the second stage, Y2 and the output NOR on its right
-device(row_pb, "pmos", "1u", "0.13u", 3.6, ["VDD", "vw_mid", "AZ"], "g_pB", "sd_pB")
+# The NOR's hold devices stand beside the latch. Drawn at the left edge, hold's track
+# crossed the vx and Y1 risers, and its fall at STROBE's rise put 85 aF of kick on vx,
+# which added 1.6 ns of delay at slow_cold.
 device(row_pb, "pmos", "0.15u", "0.3u", 8.4, ["VDD", "Y2", "vx"], "g_pB", "sd_pB")
 device(row_pb, "pmos", "0.5u", "0.13u", 10.3, ["vw_mid", "vw", "Y2"], "g_pB", "sd_pB")
 device(row_pb, "pmos", "1u", "0.13u", 12.4, ["VDD", "CMP", "vw"], "g_pB", "sd_pB")
+hold_pads = device(row_pb, "pmos", "1u", "0.13u", 13.9, ["VDD", "vw_mid", "hold"], "g_pB", "sd_pB")
 
 # row nB: the thick-oxide switch and its dummy next to the second stage they auto-zero
 # The two share one thick-oxide region, with the dummy under the vx riser. The T's AZ
 # side sits at the left edge with AZ, and the VTL tie at the right end with az_b and
 # VTL, to keep AZ's track short and away from vx.
 device(row_nb, "nmos", "0.3u", "0.13u", 1.1, ["Y2F", "az2_mid", "AZ"], "g_nB", "sd_nB")
-device(row_nb, "nmos", "0.3u", "0.13u", 3.3, ["vw", "VSS", "AZ"], "g_nB", "sd_nB")
 device(row_nb, "nmosHV", "0.3u", "0.45u", 4.8, ["az2_mid", "vx", "AZ"], "g_nB", "sd_nB")
 device(row_nb, "nmosHV", "0.3u", "0.45u", 6.35, ["vx", "vx", "az_b"], "g_nB", "sd_nB")
 device(row_nb, "nmos", "0.15u", "0.3u", 8.4, ["VSS", "Y2", "vx"], "g_nB", "sd_nB")
 device(row_nb, "nmos", "0.15u", "0.13u", 10.3, ["VSS", "vw", "Y2"], "g_nB", "sd_nB")
 device(row_nb, "nmos", "0.5u", "0.13u", 12.4, ["VSS", "CMP", "vw"], "g_nB", "sd_nB")
-device(row_nb, "nmos", "0.3u", "0.13u", 16.4, ["az2_mid", "VTL", "az_b"], "g_nB", "sd_nB")
+hold_pads += device(row_nb, "nmos", "0.3u", "0.13u", 13.9, ["vw", "VSS", None], "g_nB", "sd_nB")
+device(row_nb, "nmos", "0.3u", "0.13u", 18.35, ["az2_mid", "VTL", "az_b"], "g_nB", "sd_nB")
+
+# hold latch, two NOR2 gates in one stack per row
+# The four PMOS share their diffusions in series pairs around a common VDD strip, and
+# the four NMOS their drains. Both stacks take the gate order STROBE, hold_b, hold, AZ,
+# so that each gate runs straight from the PMOS pad to the NMOS pad on Metal2, and the
+# latch's gates need tracks in g_pB only.
+LATCH_X = 15.42
+LATCH_PITCH = 0.57
+latch_p = [["hold", None, "STROBE"], [None, "VDD", "hold_b"], [None, None, "hold"], [None, "hold_b", "AZ"]]
+latch_n = [["VSS", "hold", None], [None, "VSS", None], [None, "hold_b", None], [None, "VSS", None]]
+latch_pads = []
+for index, nets in enumerate(latch_p):
+    latch_pads += device(row_pb, "pmos", "0.15u", "0.13u", LATCH_X + index * LATCH_PITCH, nets, "g_pB", "sd_pB")
+for index, nets in enumerate(latch_n):
+    latch_pads += device(row_nb, "nmos", "0.15u", "0.13u", LATCH_X + index * LATCH_PITCH, nets, "g_nB", "sd_nB")
+
+# gate columns from each PMOS pad to the NMOS pad above it
+for pads in (hold_pads, latch_pads):
+    half = len(pads) // 2
+    for (px, py), (nx, ny) in zip(pads[:half], pads[half:]):
+        assert abs(px - nx) < 1e-6, (px, nx)
+        box("m2", px - 0.1, py - 0.145, px + 0.1, ny + 0.145)
 
 # n-well over both PMOS rows and the VDD tap
 box("nwell", 0.45, tracks["sd_pA"]["VDD"] - 0.5, WIDTH - 0.45, nwell_top)
@@ -314,6 +350,8 @@ extra_riser_ends["VDD"] = [tracks["g_nA"]["INT"]]
 
 risers(RISER_X)
 riser("AZ", FIRST_STAGE_AZ_X, ["g_nA", "g_pA"])
+riser("AZ", LATCH_AZ_X, ["g_pA", "g_pB"])
+riser("STROBE", LATCH_STROBE_X, ["g_nA", "g_pB"])
 lone_tracks(RISER_X)
 
 # VSS shield on Metal4 between the vx riser and the Y2 and vw risers

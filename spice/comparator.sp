@@ -41,11 +41,25 @@ Xaz2_dum vx az_b vx VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u
 Xaz2_out az2_mid AZ Y2F VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ low injection
 Xaz2_tie az2_mid az_b VTL VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ midpoint to VTL
 
-* output stage, NOR with AZ holds CMP high in reset
-Xc_p1 vw_mid AZ VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cuts crowbar in reset
+* hold latch, set by AZ and reset by STROBE
+* With AZ alone on the NOR, Y1 drifted above V_M in the clock between AZ and STROBE
+* and CMP fell, so N joined INT late. hold now stays high from AZ until STROBE rises
+* and low from then until the next AZ, so CMP is also free in the last clock of the
+* fixed time, after STROBE has fallen. The control's reset value of AZ sets it at power-up.
+Xreset_p hold STROBE hold_mid VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, drives gates only
+Xloop_p hold_mid hold_b VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, drives gates only
+Xreset_n hold STROBE VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, hold falls 0.1 to 0.2 ns after STROBE
+Xloop_n hold hold_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, drives gates only
+Xset_p hold_b AZ hold_b_mid VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, light load on AZ
+Xloop_b_p hold_b_mid hold VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, drives gates only
+Xset_n hold_b AZ VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, light load on AZ
+Xloop_b_n hold_b hold VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, drives gates only
+
+* output stage, NOR with hold keeps CMP high from reset until STROBE
+Xc_p1 vw_mid hold VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cuts crowbar in reset
 Xc_p2 vw Y2 vw_mid VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ high trip, light Y2 load
 Xc_n1 vw Y2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, high trip
-Xhold vw AZ VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hold device
+Xhold vw hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hold device
 Xo_p CMP vw VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives gate and flip-flop
 Xo_n CMP vw VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives gate and flip-flop
 .ends comparator
