@@ -295,9 +295,9 @@ device(row_pa, "pmos", FIRST_P_W, FIRST_L, 3.4, ["VDD", "Y1", "INT"], "g_pA", "s
 device(row_pa, "pmos", "0.6u", "0.13u", 13.1, ["VDD", "az_b", "AZ"], "g_pA", "sd_pA")
 
 # row pB: vx on the left of the second stage, Y2 and the output NOR on its right
-# The NOR's hold devices stand beside the latch. Drawn at the left edge, hold's track
-# crossed the vx and Y1 risers, and its fall at STROBE's rise put 85 aF of kick on vx,
-# which added 1.6 ns of delay at slow_cold.
+# The NOR's hold devices stand beside the latch. Drawn at the left edge, they left
+# hold's track across the vx and Y1 risers, 85 and 55 aF, and hold's fall at STROBE's
+# rise then added 1.6 ns of delay at slow_cold.
 device(row_pb, "pmos", "0.15u", "0.3u", 8.4, ["VDD", "Y2", "vx"], "g_pB", "sd_pB")
 device(row_pb, "pmos", "0.5u", "0.13u", 10.3, ["vw_mid", "vw", "Y2"], "g_pB", "sd_pB")
 device(row_pb, "pmos", "1u", "0.13u", 12.4, ["VDD", "CMP", "vw"], "g_pB", "sd_pB")
