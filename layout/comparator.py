@@ -60,7 +60,11 @@ riser_points = {}
 
 
 def channel(name, y0, nets, pitch=0.5):
-    tracks[name] = {net: y0 + 0.2 + index * pitch for index, net in enumerate(nets)}
+    """nets: one per slot from the bottom, or a pair that shares a slot left and right."""
+    tracks[name] = {}
+    for index, slot in enumerate(nets):
+        for net in slot if isinstance(slot, tuple) else (slot,):
+            tracks[name][net] = y0 + 0.2 + index * pitch
     return y0 + 0.4 + (len(nets) - 1) * pitch
 
 
@@ -252,16 +256,19 @@ rail("VDD", y, "ntap1")
 y += 1.6
 
 # second stage and output
-y = channel("sd_pB", y, ["VDD", "vw_mid", "vw", "CMP", "Y2", "hold", "hold_b"])
+# The latch's tracks share slots with nets whose tracks end 1 um or more to their left.
+# Slots of their own made the block 3.8 um taller and the Y1, vx and Y2 risers longer,
+# which cost about 1 ns of delay at slow_cold.
+y = channel("sd_pB", y, ["VDD", "vw_mid", ("vw", "hold"), ("CMP", "hold_b"), "Y2"])
 row_pb = Row(y + 0.75, "above")
 y = row_pb.y + 1.0 + 0.75
-y = channel("g_pB", y, ["vx", "Y2", "AZ", "vw", "STROBE", "hold", "hold_b"], pitch=0.6)
+y = channel("g_pB", y, [("vx", "hold_b"), ("Y2", "STROBE"), "AZ", ("vw", "hold")], pitch=0.6)
 nwell_top = y + 0.3
 y += 0.9
 y = channel("g_nB", y, ["az_b", "vw", "AZ", "Y2", "vx"], pitch=0.6)
 row_nb = Row(y + 0.75, "below")
 y = row_nb.y + 0.5 + 0.75
-y = channel("sd_nB", y, ["vx", "VSS", "az2_mid", "Y2F", "Y2", "CMP", "vw", "VTL", "hold", "hold_b"])
+y = channel("sd_nB", y, ["vx", "VSS", "az2_mid", "Y2F", ("Y2", "hold"), ("CMP", "hold_b"), "vw", "VTL"])
 y += 0.3
 rail("VSS", y, "ptap1")
 y += 1.0
@@ -363,6 +370,14 @@ shield_high = [ry for net, ry in rails if net == "VSS"][-1]
 box("m4", shield_x - 0.1, shield_low, shield_x + 0.1, shield_high + 0.145)
 via("v3", shield_x, shield_high)
 via("v3", shield_x, tracks["sd_nB"]["VSS"])
+
+# shared slots keep their nets apart
+for ch, slots in tracks.items():
+    for net, yt in slots.items():
+        for other, other_y in slots.items():
+            if other != net and other_y == yt and (ch, net) in spans and (ch, other) in spans:
+                (a1, a2), (b1, b2) = spans[(ch, net)], spans[(ch, other)]
+                assert a2 + 1.0 <= b1 or b2 + 1.0 <= a1, (ch, net, other)
 
 # ports
 rail_label("VSS", 0.0)
