@@ -45,6 +45,15 @@ Output resistance low at fast_hot
    has a thick-oxide and a thin-oxide triode device in series, which holds
    the drop near 0.2 V at every corner.
 
+Output resistance fell with the P pair in the block
+   With the P steering pair moved into the cascode, the output resistance at
+   P fell at fast_hot from 54.8 to 12.3 GOhm on the schematic (13.1
+   extracted), still above 10 GOhm. Removing one device at a time in a copy
+   of the cascode bench gave 48.3 GOhm without the INT switch that is on and
+   54.8 without both, so it is that switch's gate leakage, which follows P's
+   level by about 60 pA/V. That current always flowed into INT; the row now
+   counts it.
+
 SI cell
 -------
 
@@ -150,6 +159,25 @@ The comparator bench lost its delay at fast_hot
    comparator fired before that, cut N off INT, and INT never reached V_M; the
    bench printed 10242 ns. It now takes INT's level when CMP falls and extends
    INT's slope back to V_M.
+
+CMP fell between AZ and STROBE
+   The comparator's output NOR held CMP high only while AZ was high. AZ
+   opens a clock before STROBE rises, and in that clock Y1 drifted above
+   V_M and CMP fell about 10 ns after AZ, low until STROBE's clamp lifted it
+   0.46 ns after NSTEER had risen at typical (0.35 ns at fast_hot; at
+   slow_cold CMP did not drop). N then joined INT late. A latch of two NOR2
+   gates, set by AZ and reset by STROBE, now takes AZ's place in the output
+   NOR, and CMP is high at NSTEER's rise with 25.7 ns to spare at every
+   corner (``comparator`` bench, core extracted). Drawn with its tracks in
+   rows of their own, the latch made the block 3.8 um taller and the
+   slow_cold delay 1.9 ns longer, because Y1's, vx's and Y2's risers grew.
+   Its tracks now share rows with nets that end at least 1 um further left,
+   at the old height. With the NOR's pull-up and hold device left at the
+   left edge, hold's track crossed the vx and Y1 risers and the slow_cold
+   delay grew to 24.8 ns, so they moved beside the latch. One arrangement of
+   the shared rows (hold beside CMP, hold_b beside vw) stopped the comparator
+   bench at typical with "timestep too small" on AZ's line; the one drawn
+   runs at every corner, and the cause of the stop was not found.
 
 Layout
 ------
