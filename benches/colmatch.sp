@@ -38,11 +38,21 @@ save v(cmp)
 tran 2n 20.4u 0 10n
 
 * The fall is searched only in the fixed current, from PSTEER's fall at
-* 13.8 us to its end at 20.4 us, which bounds the code to 0 to 264. A column
-* that never falls there fails the measure and voids its run; a fall in
-* reset or the fixed time would otherwise read as a code far below zero.
+* 13.8 us to its end at 20.4 us, which bounds the code to 0 to 264; a fall in
+* reset or the fixed time would otherwise read as a code far below zero. A
+* column with no fall there prints no code, so the matching row gets no value
+* from its run, and its error reads as at least the whole fixed current less
+* the ideal 128 clocks, as the control reads such a column above the range.
+let t_fall = 0
 meas tran t_fall when v(cmp)=0.6 fall=last from=13.8u to=20.4u
-let code_lsb = (t_fall - 13.8e-6) / 25e-9
-print code_lsb
+if t_fall > 13.8e-6
+  let code_lsb = (t_fall - 13.8e-6) / 25e-9
+  let code_error_lsb = code_lsb - 128
+  print code_lsb code_error_lsb
+else
+  echo "colmatch: CMP never falls in the fixed current"
+  let code_error_lsb = 264 - 128
+  print code_error_lsb
+end
 .endc
 .end

@@ -24,7 +24,9 @@ X6 vdd az_src stb_src pst_src nst_src int6 cmp6 ramp_copy ipix=125n
 X7 vdd az_src stb_src pst_src nst_src int7 cmp7 ramp_copy ipix=162.5n
 X8 vdd az_src stb_src pst_src nst_src int8 cmp8 ramp_copy ipix=197.6563n
 
-.tran 2n {tstop} 0 5n
+* Steps of at most 4 ns: with 5 ns the solver stepped into one copy's
+* regenerative edge at typical and stopped with "timestep too small".
+.tran 2n {tstop} 0 4n
 .save v(int1) v(int2) v(int3) v(int4) v(int5) v(int6) v(int7) v(int8)
 .save v(cmp1) v(cmp2) v(cmp3) v(cmp4) v(cmp5) v(cmp6) v(cmp7) v(cmp8)
 

@@ -89,6 +89,15 @@ def test_colmatch_fall_before_the_fixed_current_is_no_code():
     cmp = "0 1.2 7.3u 1.2 7.301u 0 20.4u 0"
     figures, _ = run("colmatch.sp", colmatch_stand_in(cmp))
     assert "code_lsb" not in figures
+    # read as above the range: at least 264 - 128 clocks of error
+    assert figures["code_error_lsb"] == pytest.approx(136.0)
+
+
+def test_colmatch_error_against_the_ideal_code_in_both_directions():
+    for fall, error in (("16.2u", -32.0), ("17.8u", 32.0)):
+        cmp = f"0 1.2 {fall} 1.2 {fall[:-1]}01u 0 20.4u 0"
+        figures, _ = run("colmatch.sp", colmatch_stand_in(cmp))
+        assert figures["code_error_lsb"] == pytest.approx(error, abs=0.05)
 
 
 def test_colmatch_reads_to_the_end_of_the_fixed_current():
