@@ -23,11 +23,11 @@ Block diagram
 
    VDDPIX
      |
-   [pixel x 128 rows] --COL--> [col_cascode] --P--+--> INT   (fixed time)
-     (row select low)           (TESTI, TEST)     +--> VTL   (reset, fixed current)
+   [pixel x 128 rows] --COL--> [col_cascode, P pair] --+--> INT   (fixed time)
+     (row select low)           (TESTI, TEST)           +--> VTL   (reset, fixed current)
    IREF 100 nA, 0.2 pF --[si_cell]--> N --+--> INT  (fixed time, fixed current until CMP falls)
      parking si_cell on the same line     +--> VTL  (otherwise, unless BUSY)
-   [toggle]: steering, VTL replica, C_INT 6.4 pF on INT
+   [toggle]: N steering, VTL replica, C_INT 6.4 pF on INT
    [comparator]: auto-zeroed inverter chain on INT --> CMP --> code register (control)
 
 A row conversion has three phases. During reset the comparator's first
@@ -103,11 +103,18 @@ The counter clock is 40 MHz. One row takes 776 clocks (19.4 us), so a
    * - Fixed time
      - 256
      - 6.4 us
-     - PSTEER, NSTEER and STROBE
+     - PSTEER and NSTEER; STROBE ends one clock early
    * - Fixed current
      - 264
      - 6.6 us
      - NSTEER until CMP falls
+
+STROBE clamps the comparator's first stage through the fixed time and is
+released one clock before it ends, so the stage has left its clamp when the
+fixed current starts. A current below the range then falls before the
+first synchroniser edge and reads 0 with the flag. The comparator's output
+is held high by a latch from AZ until STROBE rises, so N joins INT on
+NSTEER's edge. The control's outputs follow each clock edge by about 1 ns.
 
 At power-up the control selects the first row with P on VTL for 20 us,
 which charges the column line, and then samples every SI cell three times,
@@ -159,16 +166,18 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from the CI run (``.ci/run``) on a clean clone of
-commit 4e4638b, which runs ``signoff run signoff/dualslope.toml``. The
+commit 76ec145, which runs ``signoff run signoff/dualslope.toml``. The
 corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, MIM and
 resistors wcs) and fast_hot (ff, 1.26 V, 85 C, bcs). *Worst* is the value
 furthest toward the limit over the corners run, at the corner named. The
 source says what was simulated. "Extracted core" means that the SI cell,
-the toggle with C_INT and the comparator are their netlists extracted from
-the layout, with the pixel, the column cascode and the kit's cells as
-schematics. "Model" means the real-number model with its figures from block
-runs on the extracted core at that corner. Mismatch rows are the sigma of
-30 fixed-seed samples at typical.
+the column cascode with its P pair, the toggle with C_INT and the
+comparator are their netlists extracted from the layout, with the pixel and
+the kit's cells as schematics. "Co-simulated control" means the control's
+RTL in Icarus through d_cosim, with its outputs 1 ns after each clock edge
+as the product's flip-flops give them. "Model" means the real-number model
+with its figures from block runs on the extracted core at that corner.
+Mismatch rows are the sigma of 30 fixed-seed samples at typical.
 
 .. list-table::
    :header-rows: 1
@@ -186,52 +195,62 @@ runs on the extracted core at that corner. Mismatch rows are the sigma of
      - extracted core, co-simulated control
    * - Code error at 150 nA
      - within ±3 LSB
-     - -1.0 LSB (to 0)
-     - typical
+     - +1.0 LSB (to 0)
+     - slow_cold
      - extracted core, co-simulated control
    * - Code error at 190 nA
      - within ±3 LSB
-     - -2.4 LSB (to -0.4)
-     - fast_hot
+     - +0.6 LSB (to -0.4)
+     - slow_cold
      - extracted core, co-simulated control
    * - Whole circuit, worst code error, two columns and two rows
      - 3 LSB
-     - 2.32 LSB (0.97 at typical)
+     - 1.35 LSB (0.47 at typical)
      - fast_hot
      - extracted core, co-simulated control
    * - INL over 100 to 200 nA, end-point line
      - 1 LSB
-     - 0.71 LSB (0.43 typical, 0.42 slow_cold)
-     - fast_hot
+     - 0.10 LSB (0.091 slow_cold, 0.078 fast_hot)
+     - typical
      - model
    * - DNL, end-point line
      - none
-     - 0.14 LSB
-     - fast_hot
+     - 0.088 LSB
+     - slow_cold
      - model
    * - Falling code steps over the ramp
      - 0
      - 0
      - all
      - model
+   * - First code transition
+     - code 1
+     - code 1
+     - all
+     - model
+   * - Share of INT's peak lost as it grows, codes 64 to 250
+     - within ±0.12 %
+     - 0.098 % (0.044 to 0.061 elsewhere)
+     - fast_hot
+     - extracted core, ramp block run
    * - Model against transistor codes at 110, 150 and 190 nA
      - 1 LSB
-     - 0 LSB
+     - 1 LSB
      - typical
      - model and extracted core
    * - Column-to-column code sigma at 150 nA
      - 0.6 LSB (stretch 0.4)
-     - 0.110 LSB
+     - 0.063 LSB
      - typical
      - extracted core
    * - Sigma of the copied reference
      - 0.15 %
-     - 0.0075 %
+     - 0.0072 %
      - typical
      - extracted core
    * - SI copy error after a hand-over
      - within ±0.2 %
-     - -0.138 % (to -0.054)
+     - -0.137 % (to -0.054)
      - slow_cold
      - extracted core
    * - SI settling at the end of the 4 us sample
@@ -251,7 +270,7 @@ runs on the extracted core at that corner. Mismatch rows are the sigma of
      - extracted core
    * - Column power
      - 25 uW
-     - 22.56 uW
+     - 22.53 uW
      - typical
      - extracted core, own logic cells as transistors
    * - Input-referred noise, an estimate from .noise
@@ -261,7 +280,7 @@ runs on the extracted core at that corner. Mismatch rows are the sigma of
      - extracted core
    * - Smallest phase margin of the feedback loops
      - 60 deg
-     - 79.95 deg
+     - 78.2 deg
      - typical
      - extracted core
    * - Bias start-up after the supply ramp
@@ -274,10 +293,15 @@ runs on the extracted core at that corner. Mismatch rows are the sigma of
      - 471.5 mV (to 487.6)
      - slow_cold
      - extracted core
-   * - Comparator delay on the 0.39 mV-per-clock ramp
+   * - Comparator delay on the 0.39 mV-per-clock ramp, worst of six codes from 0.5 to 250
      - within ±25 ns
-     - 17.4 ns (to -14.8)
+     - 21.9 ns (to -12.7)
      - slow_cold
+     - extracted core
+   * - CMP high again after AZ opens, before NSTEER rises
+     - at least 0 ns
+     - 25.7 ns
+     - fast_hot
      - extracted core
    * - INT leakage with the first stage low
      - 100 pA
@@ -286,7 +310,12 @@ runs on the extracted core at that corner. Mismatch rows are the sigma of
      - extracted core
    * - Margin of P's current above INT's peak at 200 nA
      - at least 45 mV
-     - 85.3 mV
+     - 84.9 mV
+     - slow_cold
+     - extracted core
+   * - Crossing at 150 nA under PWL control, one sample from a preset gate
+     - within ±6 LSB
+     - +3.9 LSB (to -0.4)
      - slow_cold
      - extracted core
    * - Pixel current change over a 2.5 ms frame
@@ -304,16 +333,16 @@ runs on the extracted core at that corner. Mismatch rows are the sigma of
      - 0.191 nA
      - fast_hot
      - schematic
-   * - Output resistance of the column cascode
+   * - Output resistance of the column cascode with its P pair
      - at least 10 GOhm
-     - 54.8 GOhm
+     - 13.1 GOhm
      - fast_hot
-     - schematic
+     - cascode extracted, pixel schematic
    * - Pixel current change over P's 120 mV swing
      - 0.05 %
-     - 0.0011 %
+     - 0.0046 %
      - fast_hot
-     - schematic
+     - cascode extracted, pixel schematic
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis: it weights the column's .noise over the fixed time by the
@@ -321,8 +350,10 @@ dual-slope window and adds the SI cell's noise frozen at the end of its
 sample and the auto-zero kT/C on C_INT. The pixel retention row stays open
 after three recorded attempts, as the application notes explain.
 
-At fast_hot the codes run low with the current: 200 nA reads 254 there,
-not 255 with the flag, so full scale is about one LSB short at that corner.
+In the code bench 200 nA reads 255 with the flag at typical and slow_cold,
+and 255 without it at fast_hot, where its crossing falls in count 255
+itself. The codes of that run for 110, 150 and 190 nA are 25, 128 and 230
+at typical, 26, 129 and 231 at slow_cold, and 25, 128 and 230 at fast_hot.
 
 The control
 -----------
@@ -331,8 +362,8 @@ The control's self-checking benches pass in Icarus and Verilator with no
 failure, and its reset test in Icarus finds no unknown output. Taken
 through the kit's OpenROAD flow with 8 columns, at 40 MHz with a 5 % derate
 at the slow and fast Liberty corners, it routes with no violation, and its
-worst setup slack is 4.57 ns (slow) and hold slack 0.095 ns (fast), from the
-same CI run. The routed block has 760 standard cells on a 30,631 um2 core.
+worst setup slack is 4.58 ns (slow) and hold slack 0.091 ns (fast), from the
+same CI run. The routed block has 767 standard cells on a 30,714 um2 core.
 
 Plots
 -----
@@ -355,13 +386,15 @@ Plots
 .. figure:: plots/comparator_delay.png
 
    Comparator delay from the model's ramp block runs against the ideal
-   code at INT's peak. The point below code 0 is the decision after STROBE
-   falls with INT already below V_M.
+   code at INT's peak. The points below code 0 are decisions after STROBE's
+   release with INT already below V_M, counted from the start of the fixed
+   current, so a negative delay falls in the fixed time's last clock.
 
 .. figure:: plots/core.png
 
-   The drawn core: SI cell at the bottom, the toggle with C_INT, and the
-   comparator at the top, 20 um wide and 459 um tall.
+   The drawn core: SI cell at the bottom, the column cascode with its P
+   pair, the toggle with C_INT, and the comparator at the top, 20 um wide
+   and 498.5 um tall.
 
 The plots are made by ``make plots REPORT=<run folder>`` (``scripts/plots.py``
 and ``layout/core_plot.py``) from the run folder of that CI run.
@@ -418,20 +451,21 @@ VDDPIX against VDD
    with ``--at vddpix=1.19,1.2,1.21``, typical, schematic, commit 6af094f).
    The two rails should be one supply, or track within a few mV.
 
-Below the range at slow_cold
-   At slow_cold a current just below 100 nA converts to 1 without the
-   overflow flag. The comparator takes 26 ns to decide after STROBE falls
-   when INT already sits below V_M, which with the logic's 1 ns is just over
-   a clock (model bench at slow_cold, core extracted, in the CI run of
-   commit 4e4638b and in ``make model-records`` at that commit). Codes
-   within the range carry the same delay as an offset of under one count
-   there, and stay within their rows.
+Bottom of the range
+   STROBE is released one clock before the fixed time ends. A current below
+   100 nA then makes the comparator fall before the first synchroniser edge,
+   and the code is 0 with the flag; the model's first transition is to
+   code 1 at every corner (model bench, core extracted, CI run of commit
+   76ec145). Code 0 always carries the flag, so 100.0 to 100.39 nA also
+   reads as underflow. When INT sits within a few mV of V_M at STROBE's
+   release, the first stage's swing lifts INT by up to about 0.3 mV, which
+   shows as a small positive offset of the lowest codes.
 
-Gain at fast_hot
-   Codes read up to about 2.4 LSB low at the top of the range at fast_hot
-   (code bench, CI run of 4e4638b). The ramp block run of the model bench in
-   that run shows INT's offset growing with the peak there, by about 0.48 %
-   of the peak, which is the share of charge that some 26 fF on P would
-   take as it follows INT. No run has checked that cause on its own. The
-   model carries the offset, and the sweep against the model is in
-   "Corners, crossings and mismatch".
+Gain and offset
+   The P steering pair sits at the cascode's drain, so little charge leaves
+   INT with P at the end of the fixed time: INT's offset falls by 0.044 to
+   0.098 % of the peak's rise from code 64 to code 250 over the corners
+   (ramp block runs of the same CI run), against about 0.4 % when the pair
+   sat in the toggle. AZ's coupling onto INT is 0.018 fF after extraction.
+   The code errors at 110, 150 and 190 nA lie within -0.6 and +1 LSB at
+   every corner at the product's control delay.

@@ -85,28 +85,35 @@ does, and SAMPLE moves from one cell to the next on a single clock edge.
 
 ## Layout
 
-The SI cell, the toggle with C_INT and the comparator are drawn by one
-KLayout script each (`layout/`), from the kit's PCells, in a 20 um column.
-C_INT's four quarters stand side by side, the comparator's first inverter
-and the VTL replica are mirrored against each other across the rail they
-share, and M1 and C_G sit away from the switching nets. `make gds` writes
-the layouts to `build/gds/`. Each block has its own analog configuration
-(`signoff/si_cell.toml`, `signoff/toggle.toml`, `signoff/comparator.toml`)
-with DRC, LVS and one row of its own, and the main configuration simulates
-all three as extracted.
+The SI cell, the column cascode with its P pair, the toggle with C_INT and
+the comparator are drawn by one KLayout script each (`layout/`), from the
+kit's PCells, in a 20 um column. C_INT's four quarters are stacked under one
+Metal5 plate on VSS, the comparator's first inverter and the VTL replica are
+mirrored against each other across the rail they share, and M1 and C_G sit
+away from the switching nets. The P steering pair sits at the cascode's
+drain, so P is about 3 um of wire, and INT and VTL leave the cascode on
+Metal4 between VSS tracks. In the comparator, AZ's first-stage gates have a
+riser of their own, INT's riser runs between the VSS and VDD risers, and
+supply tracks shield INT's tracks wherever a control line shares their
+channel. `make gds` writes the layouts to `build/gds/`. Each block has its
+own analog configuration (`signoff/si_cell.toml`, `signoff/col_cascode.toml`,
+`signoff/toggle.toml`, `signoff/comparator.toml`) with DRC, LVS and one row
+of its own, and the main configuration simulates all four as extracted.
 
 | Block | Width (um) | Height (um) | MIM (um2) | Analog configuration |
 |---|---|---|---|---|
 | si_cell | 20.0 | 134.4 | 435 | DRC clean, LVS match, si_settling 0.072 % at slow_cold |
-| toggle with C_INT | 20.0 | 280.5 | 4,256 | DRC clean, LVS match, steering injection 0.12 LSB at slow_cold |
-| comparator | 19.1 | 44.2 | 49 | DRC clean, LVS match, delay 17.3 ns at slow_cold |
+| col_cascode with the P pair | 18.9 | 48.0 | 0 | DRC clean, LVS match, P switch margin 84.9 mV at slow_cold |
+| toggle with C_INT | 20.0 | 271.0 | 4,256 | DRC clean, LVS match, steering injection 0.15 LSB at slow_cold |
+| comparator | 19.1 | 45.2 | 49 | DRC clean, LVS match, delay 21.9 ns at slow_cold |
 
-The column pitch is 20 um and the drawn core is 459 um tall, more than the
+The column pitch is 20 um and the drawn core is 498.5 um tall, more than the
 300 um first planned, because C_INT alone takes 229 um and no device sits
 under a plate. The figures are from the CI run named under Results (the
-`width_um` rows and the recorded heights of each block's configuration).
+`width_um` rows and the recorded heights of each block's configuration; the
+core's height is the sum of the four blocks' heights).
 
-![The drawn core: SI cell at the bottom, toggle with C_INT, comparator at the top](doc/plots/core.png)
+![The drawn core: SI cell at the bottom, then the column cascode, the toggle with C_INT, and the comparator at the top](doc/plots/core.png)
 
 The picture is made by `layout/core_plot.py`, which `make plots` runs.
 
@@ -127,24 +134,27 @@ block runs at the corner, on the extracted core:
 |---|---|---|
 | e_copy, and the copy's slope with INT | `si_copy` | the SI cell's copy delivered into its toggle after a hand-over |
 | C_INT | `ramp` | the slope of INT under an ideal 100 nA |
-| comparator delay and INT offset | `ramp` | six columns' cascode, toggle and comparator at ideal codes -2, 1.5, 8, 64, 160 and 250 |
+| comparator delay and INT offset | `ramp` | eight columns' cascode, toggle and comparator at ideal codes -2, -0.5, 0.5, 1.5, 8, 64, 160 and 250 |
 
-The offset and delay are interpolated between the six points, so the model
-carries the comparator's slower decisions near the bottom of the range and
-the offset that grows with INT's peak (about 26 fF on P, following INT,
-would take that charge; no run has checked the cause on its own). In the
-ramp runs the pixel current enters the column line from a bench source,
-and N carries an ideal 100 nA in place of the SI cell, as in the comparator
-bench, so that the copy's own error stays with the SI cell's run. The
-agreement bench holds the model against the real blocks. The bench then
-runs the model in Icarus over 98 to 202 nA in steps of 0.025 nA (16 points
-per LSB) and
+The offset and delay are interpolated between the eight points, so the model
+carries the comparator's decisions on both sides of code 0 and the offset
+that grows with INT's peak. STROBE ends a clock before the fixed time, so a
+copy below the range may decide before the fixed current starts, and its
+delay is then negative. The bench also prints the share of INT's peak lost
+as it grows, from the offsets of the copies at codes 64 and 250, which is
+where charge leaving INT with P would show. In the ramp runs the pixel
+current enters the column line from a bench source, and N carries an ideal
+100 nA in place of the SI cell, as in the comparator bench, so that the
+copy's own error stays with the SI cell's run. The bench then runs the model
+in Icarus over 98 to 202 nA in steps of 0.025 nA (15.6 points per LSB) and
 prints the INL against the end-point line through the first and last code
-transitions, the DNL against the same line, and the steps in which the code
-falls. The agreement bench (`agree`) converts 110, 150 and 190 nA on the
-transistor column with the co-simulated control, makes its own block runs,
-and compares the model's codes, with the co-simulation's control delay of
-11.2 ns in place of the product's 1 ns.
+transitions, the DNL against the same line, the first transition, and the
+steps in which the code falls. The agreement bench (`agree`) converts 110,
+150 and 190 nA on the transistor column with the co-simulated control,
+makes its own block runs, and compares the model's codes at the
+co-simulation's control delay of 1.3 ns: the control's outputs follow each
+clock edge by the product's 1 ns, and CMP reaches the synchroniser 0.3 ns
+after it crosses, through its wire and bridge.
 
 `tb/column_model_tb.sv` checks the model itself: ideal figures give
 256 (I_pix / I_REF - 1), floored by the counter, at six chosen currents; a
@@ -162,13 +172,12 @@ sg13g2_stdcell, with the slow and fast Liberty corners and a 5 % derate at
 each, at 40 MHz. It runs with 8 columns, because every column is the same
 code register on the shared counter and 16 columns took 7 minutes on 2
 cores, so the fanout of the shared nets at 103 columns is not timed. In the
-CI run of commit 4e4638b named under Results, where the flow took 3.6
-minutes of wall time, the routed block had 760 standard cells (154
-sequential, 70 clock buffers and 160 buffers from repair) and 4,493
-fillers, with 14,773 um2 of cells on a 30,631 um2 core (48 %). The worst
-setup slack was 4.57 ns at the slow corner, set by the 5 ns bound on the
-asynchronous `cmp` inputs, and the worst hold slack 0.095 ns at the fast
-corner, on output ports. The violations figure counts routing DRC errors
+CI run of commit 76ec145 named under Results, the routed block had 767
+standard cells (155 sequential, 70 clock buffers and 166 buffers from
+repair) and 4,479 fillers, with 14,864 um2 of cells on a 30,714 um2 core
+(48 %). The worst setup slack was 4.58 ns at the slow corner, set by the
+5 ns bound on the asynchronous `cmp` inputs, and the worst hold slack
+0.091 ns at the fast corner, on output ports. The violations figure counts routing DRC errors
 after detailed routing, antenna nets and pins, and max slew, capacitance and
 fanout violations. The control's benches also run in Verilator; Verilator
 is two-state, so the reset test on unknown outputs rests on Icarus.
@@ -176,85 +185,91 @@ is two-state, so the reset test on unknown outputs rests on Icarus.
 ## Results
 
 The table below is the one that `signoff run signoff/dualslope.toml` wrote in
-the CI run (`.ci/run`) on a clean clone of commit 4e4638b, with an empty
+the CI run (`.ci/run`) on a clean clone of commit 76ec145, with an empty
 HOME and a copy of the shared documents beside it. *Where* names the corner
 of the worst value, and the mismatch rows are the sigma of 30 fixed-seed
-samples at typical. In every transistor row the SI cell, the toggle with
-C_INT and the comparator are their netlists extracted from the layout, and
-the pixel, the column cascode and the kit's cells are schematics. signoff
-calls such a mixed run "on the schematic", so the last column says which it
-is. The INL and falling-step rows come from the model with its figures from
-block runs on that same core. The logic rows are RTL in Icarus and
+samples at typical. In every transistor row the SI cell, the column cascode
+with its P pair, the toggle with C_INT and the comparator are their netlists
+extracted from the layout, and the pixel and the kit's cells are
+schematics. signoff calls such a mixed run "on the schematic", so the last
+column says which it is. The co-simulated rows (codes, whole circuit,
+agreement) run the control at the product's 1 ns output delay. The INL,
+falling-step and first-transition rows come from the model with its figures
+from block runs on that same core. The logic rows are RTL in Icarus and
 Verilator (with the column model's own bench), and the flow rows the routed
 control. The one row that is missed, pixel retention, stands in
 `signoff/pending` after three attempts. The four planted faults were
-caught: the unrouted BUSY in the column at every corner (code error 127 LSB
-at 150 nA), the missing synchroniser preset (20 failures, 10 in each
-simulator), the missing via under Y1 in the comparator's LVS, and a
-comparator whose first inverter is sized at the switches' minimum widths
-(the model's INL 1.12 to 1.55 LSB over the corners).
+caught: the unrouted BUSY in the column at every corner (the PWL column's
+crossing 136 LSB above ideal, read as above the range), the missing
+synchroniser preset (20 failures, 10 in each simulator), the missing via
+under Y1 in the comparator's LVS, and a comparator whose first inverter is
+sized at the switches' minimum widths (the model's INL 1.24 to 1.86 LSB over
+the corners). The goals that hold the three code rows within 1.5 LSB at
+every corner passed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | Code error at 110 nA | at least -3, at most 3 | -0.6 | LSB | typical | -0.6 | 0.4 | met on the schematic | core extracted |
-| Code error at 150 nA | at least -3, at most 3 | -1 | LSB | typical | -1 | 0 | met on the schematic | core extracted |
-| Code error at 190 nA | at least -3, at most 3 | -2.4 | LSB | fast_hot | -2.4 | -0.4 | met on the schematic | core extracted |
-| Integrating swing at 200 nA | at most 120 | 109.37 | mV | fast_hot | 89.841 | 109.37 | met on the schematic | core extracted |
-| Sigma of copied-reference error | at most 0.15 | 0.0074724 | % | typical, sigma of 30 samples | 0.0074724 | 0.0074724 | met on the schematic | core extracted |
-| Column-to-column code sigma at 150 nA | at most 0.6 | 0.11014 | LSB | typical, sigma of 30 samples | 0.11014 | 0.11014 | met on the schematic | core extracted |
-| Column-to-column code sigma at 150 nA (stretch) | at most 0.4 | 0.11014 | LSB | typical, sigma of 30 samples | 0.11014 | 0.11014 | met on the schematic (stretch) | core extracted |
-| SI cell settling error at the end of the 4 us sample phase | at most 0.1 | 0.072442 | % | slow_cold | 0.072442 | 0.072442 | met on the schematic | core extracted |
-| INL over the full ramp (model) | at most 1 | 0.706 | LSB | fast_hot | 0.4163 | 0.706 | met on the schematic | model, block runs on the core extracted |
-| Code steps that fall as the pixel current rises, over the full ramp (model) | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic | model, block runs on the core extracted |
-| Column power | at most 25 | 22.564 | uW | typical | 22.564 | 22.564 | met on the schematic | core extracted |
-| Model against transistor codes | at most 1 | 0 | LSB | typical | 0 | 0 | met on the schematic | model and core extracted |
-| Input-referred column noise, estimated from .noise | at most 0.7 | 0.38773 | LSB | fast_hot | 0.33871 | 0.38773 | met on the schematic (stretch) | core extracted |
-| Whole circuit, worst code error against the measured pixel current | at most 3 | 0.96589 | LSB | typical | 0.96589 | 0.96589 | met on the schematic | core extracted |
-| Whole circuit, worst code error against the measured pixel current | at most 3 | 2.325 | LSB | fast_hot | 0.57485 | 2.325 | met on the schematic | core extracted |
-| Smallest phase margin of the feedback loops | at least 60 | 79.951 | deg | typical | 79.951 | 86.186 | met on the schematic | core extracted |
-| Bias start-up after the supply ramp | at most 20 | 1.709 | us | slow_cold | 1.4262 | 1.709 | met on the schematic | core extracted |
+| Code error at 150 nA | at least -3, at most 3 | 1 | LSB | slow_cold | 0 | 1 | met on the schematic | core extracted |
+| Code error at 190 nA | at least -3, at most 3 | 0.6 | LSB | slow_cold | -0.4 | 0.6 | met on the schematic | core extracted |
+| Integrating swing at 200 nA | at most 120 | 109.43 | mV | fast_hot | 89.848 | 109.43 | met on the schematic | core extracted |
+| Sigma of copied-reference error | at most 0.15 | 0.0072116 | % | typical, sigma of 30 samples | 0.0072116 | 0.0072116 | met on the schematic | core extracted |
+| Column-to-column code sigma at 150 nA | at most 0.6 | 0.062561 | LSB | typical, sigma of 30 samples | 0.062561 | 0.062561 | met on the schematic | core extracted |
+| Column-to-column code sigma at 150 nA (stretch) | at most 0.4 | 0.062561 | LSB | typical, sigma of 30 samples | 0.062561 | 0.062561 | met on the schematic (stretch) | core extracted |
+| SI cell settling error at the end of the 4 us sample phase | at most 0.1 | 0.072071 | % | slow_cold | 0.072071 | 0.072071 | met on the schematic | core extracted |
+| INL over the full ramp (model) | at most 1 | 0.1018 | LSB | typical | 0.07828 | 0.1018 | met | model, block runs on the core extracted |
+| Code steps that fall as the pixel current rises, over the full ramp (model) | at most 0 | 0 |  | typical | 0 | 0 | met | model, block runs on the core extracted |
+| Column power | at most 25 | 22.531 | uW | typical | 22.531 | 22.531 | met on the schematic | core extracted |
+| Model against transistor codes | at most 1 | 1 | LSB | typical | 1 | 1 | met on the schematic | model and core extracted |
+| Input-referred column noise, estimated from .noise | at most 0.7 | 0.38777 | LSB | fast_hot | 0.33873 | 0.38777 | met on the schematic (stretch) | core extracted |
+| Whole circuit, worst code error against the measured pixel current | at most 3 | 0.46963 | LSB | typical | 0.46963 | 0.46963 | met on the schematic | core extracted |
+| Whole circuit, worst code error against the measured pixel current | at most 3 | 1.3503 | LSB | fast_hot | 0.46963 | 1.3503 | met on the schematic | core extracted |
+| Smallest phase margin of the feedback loops | at least 60 | 78.196 | deg | typical | 78.196 | 86.186 | met on the schematic | core extracted |
+| Bias start-up after the supply ramp | at most 20 | 1.71 | us | slow_cold | 1.43 | 1.71 | met on the schematic | core extracted |
 | Self-checking bench failures | at most 0 | 0 |  | typical | 0 | 0 | met | RTL (model in Icarus) |
 | Unknown outputs after reset | at most 0 | 0 |  | typical | 0 | 0 | met | RTL |
 | Routing and DRC violations of the control | at most 0 | 0 |  | typical | 0 | 0 | met | routed gates |
-| Worst setup slack of the control | at least 0 | 4.5744 | ns | typical | 4.5744 | 4.5744 | met | routed gates |
-| Worst hold slack of the control | at least 0 | 0.0947 | ns | typical | 0.0947 | 0.0947 | met | routed gates |
-| SI copy error after a hand-over, delivered into the toggle | at least -0.2, at most 0.2 | -0.13752 | % | slow_cold | -0.13752 | -0.05362 | met on the schematic | core extracted |
+| Worst setup slack of the control | at least 0 | 4.5833 | ns | typical | 4.5833 | 4.5833 | met | routed gates |
+| Worst hold slack of the control | at least 0 | 0.0908 | ns | typical | 0.0908 | 0.0908 | met | routed gates |
+| SI copy error after a hand-over, delivered into the toggle | at least -0.2, at most 0.2 | -0.13746 | % | slow_cold | -0.13746 | -0.05385 | met on the schematic | core extracted |
 | SI copy droop over a 2 ms hold | at least -0.05, at most 0.05 | -0.0077923 | % | fast_hot | -0.0077923 | -0.0077923 | met on the schematic | core extracted |
-| Pixel current change over a 2.5 ms frame readout, within one LSB | at least -0.39, at most 0.39 | 0.6793 | nA | fast_hot | 0.6793 | 0.6793 | missed on the schematic | schematic |
+| Pixel current change over a 2.5 ms frame readout, within one LSB | at least -0.39, at most 0.39 | 0.6795 | nA | fast_hot | 0.6795 | 0.6795 | missed on the schematic | schematic |
 | Row select drop at 200 nA | at most 50 | 38.185 | mV | slow_cold | 17.468 | 38.185 | met on the schematic | schematic |
-| Leakage of 127 deselected rows into the column line | at most 0.3 | 0.19121 | nA | fast_hot | 4.9034e-05 | 0.19121 | met on the schematic | schematic |
-| Output resistance of the column double cascode | at least 10 | 54.752 | GOhm | fast_hot | 54.752 | 365.63 | met on the schematic | schematic |
-| Pixel current change over the 120 mV swing of P | at most 0.05 | 0.0010957 | % | fast_hot | 0.00016519 | 0.0010957 | met on the schematic | schematic |
-| Margin from INT's peak at 200 nA up to the level where P's current into INT has fallen by 0.05 %, 3 sigma of the switch's threshold | at least 45 | 85.279 | mV | slow_cold | 85.279 | 302.93 | met on the schematic | core extracted |
+| Leakage of 127 deselected rows into the column line | at most 0.3 | 0.19121 | nA | fast_hot | 4.9125e-05 | 0.19121 | met on the schematic | schematic |
+| Output resistance of the column double cascode | at least 10 | 13.067 | GOhm | fast_hot | 13.067 | 149.61 | met on the schematic | cascode extracted, pixel schematic |
+| Pixel current change over the 120 mV swing of P | at most 0.05 | 0.0046426 | % | fast_hot | 0.00040603 | 0.0046426 | met on the schematic | cascode extracted, pixel schematic |
+| Margin from INT's peak at 200 nA up to the level where P's current into INT has fallen by 0.05 %, 3 sigma of the switch's threshold | at least 45 | 84.943 | mV | slow_cold | 84.943 | 303.25 | met on the schematic | core extracted |
 | Comparator trip point V_M, for the headroom of P and N | at least 420, at most 550 | 471.52 | mV | slow_cold | 471.52 | 487.57 | met on the schematic | core extracted |
-| Comparator delay on the 0.39 mV-per-clock ramp | at least -25, at most 25 | 17.369 | ns | slow_cold | -14.808 | 17.369 | met on the schematic | core extracted |
-| Current that INT loses with the first stage held low, a quarter of an LSB | at most 100 | 46.497 | pA | fast_hot | 1.2954 | 46.497 | met on the schematic | core extracted |
+| Comparator delay on the 0.39 mV-per-clock ramp | at least -25, at most 25 | 21.892 | ns | slow_cold | -12.737 | 21.892 | met on the schematic | core extracted |
+| First code transition of the model over the full ramp, from code 0 with the flag to code 1 | at least 1, at most 1 | 1 |  | typical | 1 | 1 | met | model, block runs on the core extracted |
+| Share of INT's peak lost as the peak grows, ramp copies at ideal codes 64 and 250 (charge leaving with P) | at least -0.12, at most 0.12 | 0.0982 | % | fast_hot | 0.04412 | 0.0982 | met | core extracted (ramp block run) |
+| Crossing at 150 nA with the logic's timing as PWL and one sample from a preset gate, against the ideal 128 clocks | at least -6, at most 6 | 3.936 | LSB | slow_cold | -0.3664 | 3.936 | met on the schematic | core extracted |
+| Time by which CMP is high again after AZ opens, before NSTEER rises, worst of six ramp copies | at least 0 | 25.693 | ns | fast_hot | 25.693 | 25.856 | met on the schematic | core extracted |
+| Current that INT loses with the first stage held low, a quarter of an LSB | at most 100 | 46.5 | pA | fast_hot | 1.2974 | 46.5 | met on the schematic | core extracted |
 
 The whole-circuit bench of that run (`top`, typical) converted these pixel
 currents, measured on each column line over its fixed time:
 
 | Column | Row | Pixel current (nA) | Code | Error (LSB) |
 |---|---|---|---|---|
-| 0 | 0 | 167.2 | 171 | -0.93 |
-| 0 | 1 | 114.4 | 36 | -0.97 |
-| 1 | 0 | 124.7 | 63 | -0.28 |
-| 1 | 1 | 148.7 | 124 | -0.55 |
+| 0 | 0 | 168.2 | 174 | -0.47 |
+| 1 | 0 | 125.5 | 65 | -0.38 |
+| 0 | 1 | 115.2 | 39 | +0.03 |
+| 1 | 1 | 149.6 | 127 | +0.09 |
 
-At fast_hot the codes run up to 2.4 LSB low at 190 nA, the thinnest margin
-of the binding rows; the sweep in "Corners, crossings and mismatch" shows it
-growing with the current there.
+The code errors at 110, 150 and 190 nA lie between -0.6 and +1 LSB at every
+corner, and the model's INL is at most 0.10 LSB. The agreement row reads
+1 LSB, at its limit: at 110 nA the transistors give 25 and the model 26.
 
-The whole CI run took 18.5 minutes on 8 cores, of which sign-off took 17.2.
-Its simulations, DRC, LVS, the model and the flow used 93.9 core-minutes of
-CPU (5,580 s user and 54 s system). On a 2-core machine that comes to about
-50 minutes, an estimate from these figures that was not run, inside CI's
-120-minute limit. The CI run of commit 65b1204, which changed only the
-pending list, printed the same table in 22.6 minutes, with 21.3 minutes of
-sign-off and 119.9 core-minutes of CPU (7,129 s user and 66 s system), so
-the CPU time varies by a quarter from run to run on this machine. At that
-figure a 2-core machine would take about an hour. Later runs with the same
-figures took 103.9 core-minutes (commit f57dbde) and 123.3 (commit
-b943ddd, 24.5 minutes of wall time).
+The whole CI run took 23.4 minutes on 8 cores, of which sign-off took 21.8.
+Its simulations, DRC, LVS, the model and the flow used 113 core-minutes of
+CPU (6,721 s user and 54 s system), and the whole run, with the build and
+the tests, 115. On a 2-core machine that comes to about an hour, an estimate
+from these figures that was not run, inside CI's 120-minute limit. An
+earlier CI run of the same circuits (commit f1623ed, whose ramp bench then
+stopped at typical and which still checked the unrouted BUSY on the
+co-simulated codes) used 152 core-minutes for its sign-off, so the CPU time
+varies widely from run to run on this machine.
 
 ## Notes for arrays
 
