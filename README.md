@@ -296,6 +296,13 @@ make run     # the whole circuit at typical: prints the pixel currents and codes
 make test    # the tests of the project's own measurements and scripts
 ```
 
+From a clean clone of commit 76ec145 with an empty HOME on this 8-core
+machine, `make run` drew the four cells and ran the whole circuit in 3.7
+minutes, and its last line was "Not a sign-off. Schematic of sg13g2_buf_1,
+sg13g2_buf_4, pixel, sg13g2_dfrbp_1; runs in
+build/signoff/dualslope.sim.top/spec" (its rows met, worst error 0.47 LSB).
+`make test` then took 65 s, and its last line was "200 passed in 63.93s".
+
 `make codes CORNER=slow_cold` runs one bench at one corner; every deck bench
 has such a target. `make logic` runs the self-checking benches of the
 control (Icarus and Verilator) and of the column model, `make flow` takes
