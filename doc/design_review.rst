@@ -379,7 +379,9 @@ the core extracted, unless a row says otherwise.
      - STROBE ends one clock before the fixed time. The ramp bench carries
        copies at ideal codes -2, -0.5, 0.5 and 1.5, and the comparator
        bench judges its delay at the worst of six in-range codes (0.5 to
-       250) on the drawn cascode.
+       250) on the drawn cascode. In the CI run of commit 76ec145 the copy
+       at code 0.5 falls 6 ns (fast_hot) to 35 ns (slow_cold) into the fixed
+       current, and the copy at -0.5 before the first synchroniser edge.
      - ``model`` bench (row ``first_transition``), ``comparator`` (row
        ``comparator_delay``); control bench (STROBE falls a clock before
        PSTEER, with a deliberate test bug that drops the lead)
