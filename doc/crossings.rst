@@ -2,21 +2,26 @@ Corners, crossings and mismatch
 ===============================
 
 These are the records that run outside CI, because they take longer than
-CI's budget. Each gives the command and the commit that made it. The SI
-cell, the toggle with C_INT and the comparator are simulated as extracted
-from their drawn layouts; the pixel, the column cascode and the kit's cells
-as schematics.
+CI's budget. Each gives the command and the commit that made it. The drawn
+blocks are simulated as extracted from their layouts, and the pixel and the
+kit's cells as schematics. In the records of commit 76ec145 the drawn blocks
+are the SI cell, the column cascode with its P pair, the toggle with C_INT
+and the comparator; the older records name their commit, at which the
+column cascode was still a schematic.
 
 Codes over the range
 --------------------
 
-``make sweep`` converts twelve currents spread over 100 to 200 nA, none of
-them the codes bench's own, at slow_cold and fast_hot, four to a run of the
-codes bench from power-up. A fourth run at each corner converts 150, 110,
-110 and 150 nA in that order, which tells the first row after power-up
-apart from the low end of the range. Commit 4935567; every run finished.
-Errors are against the ideal code of each current, clamped as the logic
-clamps.
+``make -j 3 sweep`` converts sixteen currents spread over 100 to 200 nA,
+none of them the codes bench's own and two of them within an LSB of the
+ends of the range (100.2 and 199.8 nA), at typical, slow_cold and fast_hot,
+four to a run of the codes bench from power-up. A fifth run at each corner
+converts 150, 110, 110 and 150 nA in that order, which tells the first row
+after power-up apart from the low end of the range. The control runs at
+the product's 1 ns delay, and the core is extracted. Commit 76ec145; all 15
+runs finished, in 19.2 minutes of wall time and 56 core-minutes. Errors are
+against the ideal code of each current, 256 (I_pix / I_REF - 1), clamped
+as the logic clamps.
 
 .. list-table::
    :header-rows: 1
@@ -25,48 +30,75 @@ clamps.
      - Currents (nA)
      - Codes
      - Errors (LSB)
-   * - fast_hot
-     - 103.1, 128.1, 153.1, 178.1
-     - 7, 71, 134, 198
-     - -0.94, -0.94, -1.94, -1.94
+   * - typical
+     - 100.2, 133.4, 166.6, 199.8
+     - 0, 85, 170, 255
+     - -0.51, -0.50, -0.50, +0.00
    * - slow_cold
+     - 100.2, 133.4, 166.6, 199.8
+     - 1, 86, 171, 255
+     - +0.49, +0.50, +0.50, +0.00
+   * - fast_hot
+     - 100.2, 133.4, 166.6, 199.8
+     - 0, 85, 170, 255
+     - -0.51, -0.50, -0.50, +0.00
+   * - typical
      - 103.1, 128.1, 153.1, 178.1
      - 8, 72, 136, 200
      - +0.06, +0.06, +0.06, +0.06
-   * - fast_hot
-     - 111.3, 136.3, 161.3, 186.3
-     - 28, 92, 155, 219
-     - -0.93, -0.93, -1.93, -1.93
    * - slow_cold
+     - 103.1, 128.1, 153.1, 178.1
+     - 9, 73, 137, 201
+     - +1.06, +1.06, +1.06, +1.06
+   * - fast_hot
+     - 103.1, 128.1, 153.1, 178.1
+     - 8, 72, 135, 199
+     - +0.06, +0.06, -0.94, -0.94
+   * - typical
      - 111.3, 136.3, 161.3, 186.3
      - 29, 93, 157, 221
      - +0.07, +0.07, +0.07, +0.07
+   * - slow_cold
+     - 111.3, 136.3, 161.3, 186.3
+     - 30, 94, 158, 222
+     - +1.07, +1.07, +1.07, +1.07
    * - fast_hot
+     - 111.3, 136.3, 161.3, 186.3
+     - 29, 93, 156, 220
+     - +0.07, +0.07, -0.93, -0.93
+   * - typical
      - 119.7, 144.7, 169.7, 194.7
-     - 49, 113, 177, 240
-     - -1.43, -1.43, -1.43, -2.43
+     - 50, 114, 178, 242
+     - -0.43, -0.43, -0.43, -0.43
    * - slow_cold
      - 119.7, 144.7, 169.7, 194.7
-     - 51, 115, 178, 242
-     - +0.57, +0.57, -0.43, -0.43
+     - 51, 115, 179, 243
+     - +0.57, +0.57, +0.57, +0.57
    * - fast_hot
-     - 150, 110, 110, 150
-     - 127, 25, 25, 127
-     - -1.00, -0.60, -0.60, -1.00
-   * - slow_cold
+     - 119.7, 144.7, 169.7, 194.7
+     - 50, 114, 178, 242
+     - -0.43, -0.43, -0.43, -0.43
+   * - typical
      - 150, 110, 110, 150
      - 128, 26, 26, 128
      - +0.00, +0.40, +0.40, +0.00
+   * - slow_cold
+     - 150, 110, 110, 150
+     - 129, 26, 26, 129
+     - +1.00, +0.40, +0.40, +1.00
+   * - fast_hot
+     - 150, 110, 110, 150
+     - 128, 25, 25, 128
+     - +0.00, -0.60, -0.60, +0.00
 
-At slow_cold the errors lie within 0.6 LSB. At fast_hot they run from
--0.9 LSB at 103 nA to -2.4 LSB at 195 nA, which is a gain error of about
-1.5 LSB over the range on top of an offset near -0.9 LSB. The comparator
-fires 15 ns early there (0.6 LSB). The gain part has not been traced. One
-suspect, not yet checked by a run, is the off-leakage of P's VTL switch,
-which was widened with its INT partner to 1 um and sees INT's excursion
-above VTL across it through the fixed time.
-The first row after power-up reads as the later rows at both corners
-(127 and 127 for 150 nA at fast_hot, 128 and 128 at slow_cold).
+Every error lies between -0.94 and +1.07 LSB. The codes at a corner move
+together by whole counts, so most of each error is the fraction of a count
+that the floor of the ideal code leaves: slow_cold reads a count higher than
+typical over the whole range, and fast_hot a count lower from about 150 nA
+up in two of the sets. 100.2 nA reads code 0, which carries the flag, at
+typical and fast_hot, and code 1 at slow_cold; 199.8 nA reads 255 at every
+corner. The first row after power-up reads as the later rows at every
+corner.
 
 Crossings
 ---------
@@ -232,12 +264,13 @@ Both rows hold with a wide margin, and the stretch row too.
 The model against the sweep
 ---------------------------
 
-``make model-records`` runs the model bench at slow_cold and at fast_hot
-(its block runs on the extracted core, then the model over the ramp), and
-converts each current of the sweep above with the model. The model takes
-the co-simulation's control delay of 11.2 ns here, as the code bench has
-it, instead of the product's 1 ns. Commit 4e4638b, on the sweep's records
-of commit 4935567, whose circuits and layouts are the same.
+``make model-records`` runs the model bench at typical, slow_cold and
+fast_hot (its block runs on the extracted core, then the model over the
+ramp), and converts each current of the sweep above with the model. The
+model takes the co-simulation's control delay of 1.3 ns here, the product's
+1 ns at the logic's outputs and 0.3 ns from CMP through its wire and bridge,
+as the code bench has it. Commit 76ec145, on the sweep's records of the same
+commit; the runs took 5.7 minutes of wall time and 8.7 core-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -246,60 +279,86 @@ of commit 4935567, whose circuits and layouts are the same.
      - Currents (nA)
      - Transistor codes
      - Model codes
-   * - slow_cold
+   * - typical
+     - 100.2, 133.4, 166.6, 199.8
+     - 0, 85, 170, 255
+     - 1, 86, 171, 255
+   * - typical
      - 103.1, 128.1, 153.1, 178.1
      - 8, 72, 136, 200
      - 8, 72, 136, 200
-   * - slow_cold
+   * - typical
      - 111.3, 136.3, 161.3, 186.3
      - 29, 93, 157, 221
      - 29, 93, 157, 221
-   * - slow_cold
+   * - typical
      - 119.7, 144.7, 169.7, 194.7
-     - 51, 115, 178, 242
-     - 51, 115, 178, 242
-   * - slow_cold
+     - 50, 114, 178, 242
+     - 50, 114, 178, 242
+   * - typical
      - 150, 110, 110, 150
      - 128, 26, 26, 128
      - 128, 26, 26, 128
+   * - slow_cold
+     - 100.2, 133.4, 166.6, 199.8
+     - 1, 86, 171, 255
+     - 1, 86, 171, 255
+   * - slow_cold
+     - 103.1, 128.1, 153.1, 178.1
+     - 9, 73, 137, 201
+     - 9, 73, 137, 201
+   * - slow_cold
+     - 111.3, 136.3, 161.3, 186.3
+     - 30, 94, 158, 222
+     - 30, 94, 158, 222
+   * - slow_cold
+     - 119.7, 144.7, 169.7, 194.7
+     - 51, 115, 179, 243
+     - 51, 115, 179, 243
+   * - slow_cold
+     - 150, 110, 110, 150
+     - 129, 26, 26, 129
+     - 129, 26, 26, 129
+   * - fast_hot
+     - 100.2, 133.4, 166.6, 199.8
+     - 0, 85, 170, 255
+     - 0, 85, 170, 255
    * - fast_hot
      - 103.1, 128.1, 153.1, 178.1
-     - 7, 71, 134, 198
-     - 7, 70, 134, 198
+     - 8, 72, 135, 199
+     - 7, 71, 135, 199
    * - fast_hot
      - 111.3, 136.3, 161.3, 186.3
-     - 28, 92, 155, 219
-     - 28, 91, 155, 219
+     - 29, 93, 156, 220
+     - 28, 92, 156, 220
    * - fast_hot
      - 119.7, 144.7, 169.7, 194.7
-     - 49, 113, 177, 240
-     - 49, 113, 176, 240
+     - 50, 114, 178, 242
+     - 50, 114, 178, 242
    * - fast_hot
      - 150, 110, 110, 150
+     - 128, 25, 25, 128
      - 127, 25, 25, 127
-     - 126, 24, 24, 126
 
-All 16 codes agree at slow_cold. At fast_hot 10 agree and 6 are one count
-low in the model, so the model sits a fraction of a count below the
-transistors there. Its INL over the ramp, with the product's control delay,
-is 0.42 LSB at slow_cold and 0.71 LSB at fast_hot, and no step falls.
+All 20 codes agree at slow_cold. At typical 17 agree, and the three that
+differ are one count high in the model, all in the set whose ideal codes
+sit half a count above a whole one (0.51, 85.50 and 170.50), where a small
+offset decides the count. At fast_hot 14 agree and 6 are one count low in the
+model. No code differs by more than one count. The model's INL over the
+ramp, with the product's control delay, is 0.10 LSB at typical, 0.091 LSB at
+slow_cold and 0.078 LSB at fast_hot, no step falls, and its first transition
+is to code 1 at every corner.
 
-The model traces the gain error that the sweep showed at fast_hot. The ramp
-block run gives INT's offset against its ideal peak at six overdrives. It
-grows from -0.34 mV two codes below the range to -0.85 mV at code 250 at
-fast_hot (-0.26 to -0.59 mV at slow_cold), so the pixel's charge falls
-short by about 0.48 % of the peak at fast_hot and 0.37 % at slow_cold. It
-costs about 1.2 LSB over the range at fast_hot. A capacitance of about
-26 fF on P, which follows INT up through the fixed time, would take that
-share of the charge from the pixel current. P carries its 10 fF wire
-estimate, the cascode's drain and the steering switches, so we take that to
-be the cause, but no run has checked it on its own. On the same
-runs the comparator fires 11 to 13 ns early on the ramp at fast_hot and 20
-to 21 ns late at slow_cold.
-
-Below the range the comparator's first decision after STROBE falls takes
-26 ns at slow_cold (11 ns at fast_hot, 16 ns at typical). With the product's
-1 ns of control delay that is more than a clock at slow_cold, so the model
-converts a current just below 100 nA to code 1 without the flag there,
-where 0 with the flag is wanted. The model's ramp starts at code 1 at
-slow_cold for that reason (its first transition is to code 2).
+The ramp block runs give INT's offset against its ideal peak at eight
+overdrives. From code 64 to code 250 it falls by 0.061 % of the peak's rise
+at typical, 0.044 % at slow_cold and 0.098 % at fast_hot. A model bench run
+at fast_hot with the P pair still in the toggle, and two 10 fF wire
+estimates on P, gave 0.42 % on the same two copies (working tree before the
+pair moved, not committed as such). The lowest copies carry a positive offset of up to 0.36 mV at
+fast_hot, from the first stage's swing when STROBE is released with INT
+within a few mV of V_M. On the same runs the comparator fires 9 to 13 ns
+early on the ramp at fast_hot and 18 to 22 ns late at slow_cold. Below the
+range it now decides before the first synchroniser edge at every corner:
+two codes below the range it falls 7 ns after the fixed current starts at
+slow_cold and 12 ns before it at fast_hot, because STROBE is released a
+clock before the fixed time ends.
