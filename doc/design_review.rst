@@ -324,10 +324,11 @@ reviewer had raised. Its figures are from ``make model-records`` at commit
 Review of the drawn core, the model and the flow
 ------------------------------------------------
 
-Three reviewers read the drawn core, the benches, the logic, the model, the
-flow and the documents, and ran short benches of their own on the drawn
-core. The figures in the last column are from the runs named there, with
-the core extracted, unless a row says otherwise.
+The drawn core, the benches, the logic, the model, the flow and the
+documents were read by reviewers who had no part in them, with short
+benches of their own on the drawn core. The figures in the last column are
+from the runs named there, with the core extracted, unless a row says
+otherwise.
 
 .. list-table::
    :header-rows: 1
