@@ -354,7 +354,11 @@ overdrives. From code 64 to code 250 it falls by 0.061 % of the peak's rise
 at typical, 0.044 % at slow_cold and 0.098 % at fast_hot. A model bench run
 at fast_hot with the P pair still in the toggle, and two 10 fF wire
 estimates on P, gave 0.42 % on the same two copies (working tree before the
-pair moved, not committed as such). The lowest copies carry a positive offset of up to 0.36 mV at
+pair moved, not committed as such). Taken from the copy at code 1.5 to the
+one at 250, the fall is 0.115 % at typical, 0.105 % at slow_cold and
+0.146 % at fast_hot, above 0.12 % there, because the low copies also carry
+the positive offset of STROBE's release; the ``peak_loss`` row reads the
+two upper copies for that reason. The lowest copies carry a positive offset of up to 0.36 mV at
 fast_hot, from the first stage's swing when STROBE is released with INT
 within a few mV of V_M. On the same runs the comparator fires 9 to 13 ns
 early on the ramp at fast_hot and 18 to 22 ns late at slow_cold. Below the

@@ -423,13 +423,14 @@ SI droop
    slow_cold and -0.0078 % at fast_hot, against 0.05 % (``si_hold``, SI cell
    extracted; run with ``signoff sim signoff/dualslope.toml si_hold --corner
    typical,slow_cold,fast_hot`` from the working tree just before commit
-   4e4638b, whose circuits and layouts it shares; the fast_hot figure is
-   also the CI run's).
+   4e4638b, with the SI cell drawn as now; the fast_hot figure is also that
+   of the CI run of commit 76ec145).
 
 Pixel retention
    The stored level of a pixel at 148 nA droops by 0.0017 mV/ms at
    typical, 0.0074 mV/ms at slow_cold and 0.18 mV/ms at fast_hot
-   (``pixel_hold``, schematic, the same command and commit). Over a 2.5 ms
+   (``pixel_hold``, schematic, the same command and working tree; the CI run
+   of commit 76ec145 gives the same 0.68 nA at fast_hot). Over a 2.5 ms
    readout its current moves by 0.007, 0.033 and 0.68 nA. At fast_hot that
    is more than one LSB (0.39 nA), a row that stays open: the current moves
    about 0.27 nA/ms there, so one LSB is reached after about 1.4 ms, the
@@ -440,10 +441,11 @@ Pixel retention
 MIM area
    A column holds 4,740 um2 of MIM in its core (C_INT 4,256, C_G 307, the
    two well and bias holds 128, the comparator's coupling 49) and 21,760 um2
-   in its 128 pixels, summed from the drawn core and the pixel schematic,
-   which are unchanged since commit 51581a9. The kit's recommended total MIM area per chip (rule
-   MIM.gR, 174,800 um2) is therefore reached at about 7 columns, and any
-   wider array exceeds it.
+   in its 128 pixels, summed from the drawn blocks (the column cascode holds
+   none) and the pixel schematic, whose MIM is unchanged since commit
+   51581a9. The kit's recommended total MIM area per chip (rule MIM.gR,
+   174,800 um2) is therefore reached at about 7 columns, and any wider
+   array exceeds it.
 
 VDDPIX against VDD
    The pixel current follows VDDPIX: at 193 nA it moves 0.18 nA (0.45 LSB)
@@ -466,6 +468,8 @@ Gain and offset
    INT with P at the end of the fixed time: INT's offset falls by 0.044 to
    0.098 % of the peak's rise from code 64 to code 250 over the corners
    (ramp block runs of the same CI run), against about 0.4 % when the pair
-   sat in the toggle. AZ's coupling onto INT is 0.018 fF after extraction.
+   sat in the toggle. Taken from code 1.5 instead, the fall is 0.105 to
+   0.146 %, the most at fast_hot, because the lowest codes also carry the
+   positive offset of STROBE's release. AZ's coupling onto INT is 0.018 fF after extraction.
    The code errors at 110, 150 and 190 nA lie within -0.6 and +1 LSB at
    every corner at the product's control delay.
