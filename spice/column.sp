@@ -18,7 +18,9 @@ Xcomparator VDD VSS INT vtl az_b strobe_b CMP y1 y1 y2 y2  comparator
 * first synchroniser stage as the comparator's load
 Xsync sync_q sync_qn VSS CMP VDD VDD VSS sg13g2_dfrbp_1
 
-* estimated wire loads: control lines along a 300 um core, INT, VTL and N across it
+* estimated wire loads: control lines along the core, INT, VTL and N across it
+* The values were set for the 300 um core first planned; the drawn core is
+* 498.5 um tall, and they have not been scaled to it.
 Cw_sample sample_b VSS 15f
 Cw_az     az_b     VSS 15f
 Cw_strobe strobe_b VSS 15f
