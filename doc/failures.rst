@@ -441,6 +441,24 @@ A current just below the range read code 1 at slow_cold
    swing couples back through the first stage, so the lowest ramp copies
    carry a small positive offset.
 
+The ramp bench stopped at typical after the output latch went in
+   In the first CI run with the comparator's output latch (commit f1623ed),
+   the ramp block run at typical stopped at 10.40 us with "timestep too
+   small" on the AZ buffer's internal node, as the code-64 copy's output
+   NOR switched. The solver had walked up to the edge in equal 5 ns steps and
+   took one into it. The run is deterministic; with steps of at most 4 ns it
+   finishes at every corner, as with 2 ns (3.5 minutes against 2.1). The
+   ramp bench now takes 4 ns steps. The cause of the stall at that node was
+   not found.
+
+CI over its CPU budget
+   That same CI run used 152 core-minutes of CPU in sign-off, over the 150
+   allowed. The planted fault of an unrouted BUSY reran the co-simulated
+   codes bench at every corner, about 14 core-minutes, and the code benches
+   had grown with the breakpoint at every clock edge and 5 ns steps. The
+   fault now fails a row on the PWL column of colmatch (three runs of 16 s),
+   which reads 136 LSB with it; the next CI run took 115 core-minutes in all.
+
 colmatch read a column that never converted
    colmatch took CMP's last fall over the whole run, so a CMP that fell
    once before STROBE and never on the ramp read -256.78, and thirty such
