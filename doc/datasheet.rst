@@ -55,11 +55,14 @@ Pins
      - pixel array rail, equal to VDD
    * - IREF
      - in
-     - 100 nA master reference, shared by up to 103 columns on a line of
-       0.2 pF
+     - 100 nA master reference on a line of at most 0.2 pF, which counts
+       the track and the IREF load of every column on it (see Columns per
+       IREF line)
    * - VRST
      - in
-     - pixel reset level, from a replica of the transconductor at 190 nA
+     - pixel reset level, from replicas of the transconductor at 190 nA
+       that settle every storage node of the array within the global reset
+       (see Reset level)
    * - RST, SH, AB
      - in
      - pixel global reset, shutter and anti-blooming: -1.0 V on, VDDPIX off
@@ -173,11 +176,28 @@ furthest toward the limit over the corners run, at the corner named. The
 source says what was simulated. "Extracted core" means that the SI cell,
 the column cascode with its P pair, the toggle with C_INT and the
 comparator are their netlists extracted from the layout, with the pixel and
-the kit's cells as schematics. "Co-simulated control" means the control's
-RTL in Icarus through d_cosim, with its outputs 1 ns after each clock edge
-as the product's flip-flops give them. "Model" means the real-number model
-with its figures from block runs on the extracted core at that corner.
-Mismatch rows are the sigma of 30 fixed-seed samples at typical.
+the kit's cells as schematics. The wires between the four blocks are not
+drawn. They are the column netlist's estimates, each a capacitance to VSS
+set for a core shorter than the 498.5 um drawn, and every figure on the
+extracted core rests on them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimated wire
+   * - SAMPLE, AZ, STROBE, PSTEER and NSTEER, each after its buffer
+     - 15 fF
+   * - TEST after its buffer
+     - 10 fF
+   * - INT, VTL, N and CMP
+     - 10 fF
+
+"Co-simulated control" means the control's RTL in Icarus through d_cosim,
+with its outputs 1 ns after each clock edge as the product's flip-flops give
+them. "Model" means the real-number model with its figures from block runs
+on the extracted core at that corner. Mismatch rows are the sigma of 30
+fixed-seed samples at typical.
 
 .. list-table::
    :header-rows: 1
@@ -257,7 +277,7 @@ Mismatch rows are the sigma of 30 fixed-seed samples at typical.
      - 0.1 %
      - 0.072 %
      - slow_cold
-     - extracted core
+     - extracted core, 10 fF on N (see SI settling and N)
    * - SI copy droop over 2 ms
      - within ±0.05 %
      - -0.0078 %
@@ -408,11 +428,47 @@ Pixel drive rail
    drivers are not part of this IP. The benches drive these lines from
    ideal levels through 1 to 2 kOhm.
 
+Reset level
+   With RST on, every storage node of the array (255 fF each) hangs on
+   VRST, and VRST must settle them all at the reset level within the global
+   reset. At power-up the rail ramp lifts each node through its MIM, and
+   that charge has to be pulled back before the shutter opens. A single
+   replica of the transconductor at 190 nA is too weak for this. With it,
+   VRST and the storage nodes are still moving when the shutter opens, and
+   a reset pixel then reads far above the range (Design failures, "Reset
+   level not settled after power-up"). The benches drive VRST from fifty replicas in
+   parallel at 190 nA each (9.5 uA in all), with an 80 x 80 um MIM from
+   VRST to ground. The largest load that drive has been simulated with is
+   the whole-circuit bench's two columns of 128 pixels.
+
 Columns per IREF line
    Every SI cell must be sampled again within 2 ms, and one cell is sampled
    per row of 19.4 us, so one IREF line serves at most 103 columns
-   (1.998 ms). A wider array uses several lines, each with its own 100 nA
-   reference on a line of about 0.2 pF and its own parking cell.
+   (1.998 ms). The line's 0.2 pF counts its track and the IREF load of
+   every column and of the parking cell. Each SI cell puts 0.55 fF of
+   wiring on IREF (Magic's extraction by ``signoff extract
+   signoff/si_cell.toml si_cell``, SI cell as drawn in commit 76ec145), and
+   its sample switch's source adds about 0.35 fF (an estimate from the
+   kit's zero-bias junction and overlap parameters for the drawn source of
+   0.204 um2 and 1.88 um). That makes about 0.9 fF a column. A line
+   therefore serves the fewer of 103 columns and as many as fit in 0.2 pF
+   with its track, and 103 columns with their parking cell leave about
+   0.1 pF for the track. With 103 columns on a track that is 0.2 pF by
+   itself, the SI settling misses 0.1 % at slow_cold. A wider array uses
+   several lines, each with its own 100 nA reference and parking cell.
+
+SI settling and N
+   The settling figure holds with 10 fF of wire on N and three SI cells on
+   the 0.2 pF IREF line (the cell under test, a neighbour and the parking
+   cell). Its margin is small, 0.072 % at slow_cold against 0.1 %, and
+   0.091 % at the fast_hot_wcs crossing (Corners, crossings and mismatch,
+   commit 4935567). More capacitance on N slows the settling, and enough
+   of it misses the limit. In the core as drawn, N leaves the SI cell 56 um
+   below its top edge and enters the toggle 235 um above its bottom edge,
+   with the 48 um column cascode between them. N then spans about 340 um
+   of the column, and a track of that length carries more than the 10 fF
+   estimate (an estimate too, since the track is not drawn). The settling
+   figure holds only where N's wire stays within the 10 fF it assumes.
 
 Frame time
    A 128-row frame reads out in 2.48 ms at 40 MHz. The pixel's storage node

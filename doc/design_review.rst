@@ -420,4 +420,9 @@ otherwise.
        high from AZ until STROBE rises.
      - ``comparator`` (row ``cmp_ready``, CMP high before NSTEER at every
        corner)
-
+   * - 39
+     - As the datasheet read, one 190 nA VRST replica, 103 columns on a
+       0.2 pF IREF track, or a long N each miss a row.
+     - breaks
+     - The datasheet states each load.
+     - ``si_settle`` and ``top``, at the stated loads only

@@ -60,8 +60,8 @@ The circuit follows the column architecture of "A Locally-Adaptive Imager"
 |---|---|---|
 | VDD, VSS | supply | 1.14 to 1.26 V analog rail and ground |
 | VDDPIX | supply | pixel rail, equal to VDD |
-| IREF | in | 100 nA master reference on a 0.2 pF line |
-| VRST | in | pixel reset level, from a replica of the transconductor at 190 nA |
+| IREF | in | 100 nA master reference on a line of at most 0.2 pF, counting the track and every column's IREF load |
+| VRST | in | pixel reset level, from replicas of the transconductor at 190 nA that settle every storage node of the array within the global reset |
 | RST, SH, AB | in | global reset, shutter and anti-blooming: -1.0 V on, VDDPIX off |
 | SEL[r] | in | row select, low selects |
 | SAMPLE, AZ, STROBE, PSTEER, NSTEER, TEST | in | control from the logic, each through a kit buffer |
@@ -190,9 +190,10 @@ HOME and a copy of the shared documents beside it. *Where* names the corner
 of the worst value, and the mismatch rows are the sigma of 30 fixed-seed
 samples at typical. In every transistor row the SI cell, the column cascode
 with its P pair, the toggle with C_INT and the comparator are their netlists
-extracted from the layout, and the pixel and the kit's cells are
-schematics. signoff calls such a mixed run "on the schematic", so the last
-column says which it is. The co-simulated rows (codes, whole circuit,
+extracted from the layout, joined by the column netlist's wire estimates
+(listed in the datasheet under "Electrical characteristics"), and the pixel
+and the kit's cells are schematics. signoff calls such a mixed run "on the
+schematic", so the last column says which it is. The co-simulated rows (codes, whole circuit,
 agreement) run the control at the product's 1 ns output delay. The INL,
 falling-step and first-transition rows come from the model with its figures
 from block runs on that same core. The logic rows are RTL in Icarus and
@@ -282,8 +283,13 @@ varies widely from run to run on this machine.
   for 10 mV of VDDPIX above VDD, with VRST made from VDDPIX as in the
   benches (`signoff sim signoff/dualslope.toml pixel --corner typical
   --at vddpix=1.19,1.2,1.21`, schematic, on the pixel of commit 6af094f).
-- One IREF line serves at most 103 columns, because every cell is sampled
-  again within 2 ms.
+- One IREF line serves the fewer of 103 columns, because every cell is
+  sampled again within 2 ms, and as many columns as fit in its 0.2 pF
+  together with its track. The datasheet's "Columns per IREF line" gives
+  the load of a column.
+- VRST must settle every storage node of the array within the global reset,
+  which a single replica at 190 nA does not do. The datasheet's "Reset
+  level" gives the drive that the benches use.
 
 ## Running it
 
