@@ -429,17 +429,17 @@ Pixel drive rail
    ideal levels through 1 to 2 kOhm.
 
 Reset level
-   With RST on, every storage node of the array (255 fF each) hangs on
-   VRST, and VRST must settle them all at the reset level within the global
-   reset. At power-up the rail ramp lifts each node through its MIM, and
-   that charge has to be pulled back before the shutter opens. A single
-   replica of the transconductor at 190 nA is too weak for this. With it,
-   VRST and the storage nodes are still moving when the shutter opens, and
-   a reset pixel then reads far above the range (Design failures, "Reset
-   level not settled after power-up"). The benches drive VRST from fifty replicas in
-   parallel at 190 nA each (9.5 uA in all), with an 80 x 80 um MIM from
-   VRST to ground. The largest load that drive has been simulated with is
-   the whole-circuit bench's two columns of 128 pixels.
+   With RST on, every storage node of the array (255 fF each) hangs on VRST,
+   and VRST must settle them all at the reset level within the global reset.
+   At power-up the rail ramp lifts each node through its MIM, and that
+   charge has to be pulled back before the shutter opens. A single replica
+   of the transconductor at 190 nA is too weak for this. With it, VRST and
+   the storage nodes are still moving when the shutter opens, and a reset
+   pixel then reads far above the range (Design failures, "Reset level not
+   settled after power-up"). The benches drive VRST from fifty replicas in
+   parallel at 190 nA each (9.5 uA in all), with an 80 x 80 um MIM from VRST
+   to ground. The largest load that drive has been simulated with is the
+   whole-circuit bench's two columns of 128 pixels.
 
 Columns per IREF line
    Every SI cell must be sampled again within 2 ms, and one cell is sampled

@@ -184,8 +184,8 @@ is two-state, so the reset test on unknown outputs rests on Icarus.
 
 ## Results
 
-The table below is the one that `signoff run signoff/dualslope.toml` wrote in
-the CI run (`.ci/run`) on a clean clone of commit 76ec145, with an empty
+The table below is the one that `signoff run signoff/dualslope.toml` wrote
+in the CI run (`.ci/run`) on a clean clone of commit 76ec145, with an empty
 HOME and a copy of the shared documents beside it. *Where* names the corner
 of the worst value, and the mismatch rows are the sigma of 30 fixed-seed
 samples at typical. In every transistor row the SI cell, the column cascode
@@ -193,15 +193,15 @@ with its P pair, the toggle with C_INT and the comparator are their netlists
 extracted from the layout, joined by the column netlist's wire estimates
 (listed in the datasheet under "Electrical characteristics"), and the pixel
 and the kit's cells are schematics. signoff calls such a mixed run "on the
-schematic", so the last column says which it is. The co-simulated rows (codes, whole circuit,
-agreement) run the control at the product's 1 ns output delay. The INL,
-falling-step and first-transition rows come from the model with its figures
-from block runs on that same core. The logic rows are RTL in Icarus and
-Verilator (with the column model's own bench), and the flow rows the routed
-control. The one row that is missed, pixel retention, stands in
-`signoff/pending` after three attempts. The four planted faults were
-caught: the unrouted BUSY in the column at every corner (the PWL column's
-crossing 136 LSB above ideal, read as above the range), the missing
+schematic", so the last column says which it is. The co-simulated rows
+(codes, whole circuit, agreement) run the control at the product's 1 ns
+output delay. The INL, falling-step and first-transition rows come from the
+model with its figures from block runs on that same core. The logic rows are
+RTL in Icarus and Verilator (with the column model's own bench), and the
+flow rows the routed control. The one row that is missed, pixel retention,
+stands in `signoff/pending` after three attempts. The four planted faults
+were caught: the unrouted BUSY in the column at every corner (the PWL
+column's crossing 136 LSB above ideal, read as above the range), the missing
 synchroniser preset (20 failures, 10 in each simulator), the missing via
 under Y1 in the comparator's LVS, and a comparator whose first inverter is
 sized at the switches' minimum widths (the model's INL 1.24 to 1.86 LSB over
@@ -270,7 +270,15 @@ from these figures that was not run, inside CI's 120-minute limit. An
 earlier CI run of the same circuits (commit f1623ed, whose ramp bench then
 stopped at typical and which still checked the unrouted BUSY on the
 co-simulated codes) used 152 core-minutes for its sign-off, so the CPU time
-varies widely from run to run on this machine.
+varies widely from run to run on this machine. The CI run of commit 2730580,
+which changed documents alone, printed the same figures and took longer: 34.0
+minutes on 8 cores, 31.3 of them in sign-off, with 167 core-minutes of CPU in
+sign-off (9,954 s user and 90 s system) and 170 in the whole run. That is
+over CI's 30 minutes and 150 core-minutes, and it stands in
+`signoff/pending`. On 2 cores it comes to about 85 minutes, an estimate from
+these figures that was not run. By the file times of that run's folders,
+which are not CPU counters, the whole-circuit bench took about 3,750 s,
+si_copy's 33 mismatch runs about 2,480 s and the code bench about 2,170 s.
 
 ## Notes for arrays
 
