@@ -460,15 +460,18 @@ Columns per IREF line
 SI settling and N
    The settling figure holds with 10 fF of wire on N and three SI cells on
    the 0.2 pF IREF line (the cell under test, a neighbour and the parking
-   cell). Its margin is small, 0.072 % at slow_cold against 0.1 %, and
-   0.091 % at the fast_hot_wcs crossing (Corners, crossings and mismatch,
-   commit 4935567). More capacitance on N slows the settling, and enough
-   of it misses the limit. In the core as drawn, N leaves the SI cell 56 um
-   below its top edge and enters the toggle 235 um above its bottom edge,
-   with the 48 um column cascode between them. N then spans about 340 um
-   of the column, and a track of that length carries more than the 10 fF
-   estimate (an estimate too, since the track is not drawn). The settling
-   figure holds only where N's wire stays within the 10 fF it assumes.
+   cell). Its margin is small. It reads 0.072 % at slow_cold against 0.1 %
+   (extracted core, CI run of commit 76ec145), and 0.091 % at the
+   fast_hot_wcs crossing (Corners, crossings and mismatch, commit 4935567,
+   whose toggle still held the P pair). More capacitance on N slows the
+   settling, and enough of it misses the limit. In the core as drawn, N
+   leaves the SI cell 56 um below its top edge and enters the toggle 235 um
+   above its bottom edge, with the 48 um column cascode between them (pin
+   labels and block heights of the layouts drawn at commit 76ec145). N then
+   spans about 340 um of the column, and a track of that length carries more
+   than the 10 fF estimate (an estimate too, since the track is not drawn).
+   The settling figure holds only where N's wire stays within the 10 fF it
+   assumes.
 
 Frame time
    A 128-row frame reads out in 2.48 ms at 40 MHz. The pixel's storage node
