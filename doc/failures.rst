@@ -459,6 +459,17 @@ CI over its CPU budget
    fault now fails a row on the PWL column of colmatch (three runs of 16 s),
    which reads 136 LSB with it; the next CI run took 115 core-minutes in all.
 
+CI over its budget again, with documents alone changed
+   The CI run of commit 2730580, whose circuits, benches and figures are
+   those of commit 76ec145, used 167 core-minutes of CPU in sign-off and
+   34.0 minutes of wall time, where the run of 76ec145 had used 113 and
+   23.4. The cause was not found. Nothing else of this project ran during
+   it, and the CPU time of the same runs varies widely on this machine. By
+   the file times of the run folders the whole-circuit bench, si_copy's 33
+   mismatch runs and the code bench took the most. No fix is made yet. The
+   budget stands open in the pending list, and a shorter copy bench for the
+   mismatch samples is the planned fix.
+
 colmatch read a column that never converted
    colmatch took CMP's last fall over the whole run, so a CMP that fell
    once before STROBE and never on the ramp read -256.78, and thirty such
