@@ -40,14 +40,13 @@ Xpark vdd 0 iref n_park s_park busy_park n_park si_cell
 Xneigh vdd 0 iref n_neigh s_neigh busy_neigh n_neigh si_cell
 Xneigh_toggle vdd 0 n_neigh int_neigh vtl_neigh idle busy_neigh cmp_neigh vtl_neigh toggle
 Rcmp_neigh vdd cmp_neigh 10k
-Cw_n_neigh n_neigh 0 10f
 
 * cell under test; Vam is an ammeter only
-* Each N carries the column's 10 fF wire estimate. On the toggle's side of the
-* ammeter it counts with C_INT, as in the column, and not as copy error.
+* N carries no wire of its own here: in the drawn core the toggle abuts the SI
+* cell's top edge and their N risers meet there, so N's whole route is in the
+* two cells' extractions.
 Xcell vdd 0 iref n_cell s_cell busy_cell n_cell si_cell
 Vam n_toggle n_cell 0
-Cw_n n_toggle 0 10f
 Xcell_toggle vdd 0 n_toggle int vtl nsteer busy_cell cmp vtl toggle
 Rcmp vdd cmp 10k
 Ipix vdd col_cell 300n

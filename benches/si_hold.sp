@@ -26,11 +26,11 @@ Xb_idle idle idle_in vdd 0 sg13g2_buf_1
 Xpark vdd 0 iref n_park s_park busy_park n_park si_cell
 
 * cell under test holds into VTL; Vam is an ammeter only
-* Each N carries the column's 10 fF wire estimate. On the toggle's side of the
-* ammeter it counts with C_INT, as in the column, and not as copy error.
+* N carries no wire of its own here: in the drawn core the toggle abuts the SI
+* cell's top edge and their N risers meet there, so N's whole route is in the
+* two cells' extractions.
 Xcell vdd 0 iref n_cell s_cell busy_cell n_cell si_cell
 Vam n_toggle n_cell 0
-Cw_n n_toggle 0 10f
 Xcell_toggle vdd 0 n_toggle int vtl idle busy_cell cmp vtl toggle
 Rcmp vdd cmp 10k
 

@@ -326,7 +326,8 @@ def stack_to_m4(x, y):
     via("v3", x, y)
 
 
-# floorplan: delay and logic at the bottom, M1 and C_G at the top, away from them
+# floorplan: delay and logic at the bottom, M1 and C_G at the top, away from
+# them; the top edge abuts the toggle
 RISER_X = {
     "VSS": 0.9, "VDD": 1.4, "sample_b": 9.8, "gate_b": 10.3, "gate": 10.8, "SAMPLE": 12.0,
     "ca": 12.5, "d5": 14.0, "N": 4.0, "delayed": 15.2, "tap": 16.0, "BUSY": 16.6,
@@ -521,6 +522,11 @@ y += 0.6
 mim(0.7, y + 0.6 + 2.2, CG_W, CG_L, "g", "below", island_x=RISER_X["g"] - 0.82)
 cg_bottom = y + 2.2
 box("m5", 0.0, cg_bottom, WIDTH, cg_bottom + CG_L + 1.2)
+
+# N's riser runs on up to the top edge, past M1 and under C_G's VSS plate, to
+# meet the toggle's N riser where the toggle abuts this edge, so that N's
+# whole route between the two cells lies inside their extractions.
+extra_riser_ends["N"] = [cg_bottom + CG_L + 1.2 - 0.145]
 
 risers(RISER_X)
 lone_tracks(RISER_X)

@@ -193,36 +193,34 @@ def rail_label(net, y):
 
 
 
-# floorplan: C_INT at the bottom, the top edge abuts the comparator
+# floorplan: the N pair at the bottom edge, which abuts the SI cell and meets
+# its N there, the N gates and the local gate above the pair, then C_INT, and
+# the replica at the top edge, which abuts the comparator
 RISER_X = {
-    "VSS": 0.9, "VDD": 1.4, "VTLG": 1.9, "CMP": 2.4, "BUSY": 2.9,
+    "VSS": 0.9, "VDD": 1.4, "VTLG": 1.9, "CMP": 2.4, "BUSY": 2.9, "N": 4.0,
     "NSTEER": 14.4, "nsel": 14.9, "nsel_b": 15.4, "gate_nint": 15.9, "gate_nvtl": 16.4,
     "VTL": 16.9,
 }
 
-# C_INT, four quarters stacked with one Metal5 plate on VSS
-quarter_l = 57.2
-quarter_y = [0.6 + index * (quarter_l + 0.6) for index in range(4)]
-for qy in quarter_y:
-    place("cmim", {"w": "18.6u", "l": f"{quarter_l}u"}, 0.7, qy)
-for lower, upper in zip(quarter_y, quarter_y[1:]):
-    box("tm1", 0.7 + 0.48, lower + quarter_l - 1.0, 0.7 + 18.12, upper + 1.0)
-cint_top = quarter_y[-1] + quarter_l + 0.6
-box("m5", 0.0, 0.0, WIDTH, cint_top)
+# N leaves the bottom edge on Metal4 at the SI cell's N riser, so that the two
+# cells join N by abutment, with its whole route inside their extractions.
+extra_riser_ends["N"] = [0.145]
 
-# INT from the top plate to a Metal5 island above the bottom plate
-island_x = 9.2
-island_y = cint_top + 0.3 + 0.82
+# INT comes down from C_INT's top plate on TopMetal1, over a Metal5 VSS plate
+# that shields it from the logic below, to a Metal5 island in the corner left
+# of N's riser and track. A Metal4 riser through the logic rows put 0.26 fF
+# from NSTEER and 0.19 fF from BUSY on INT as extracted, and an island over N's
+# track 0.15 fF from N.
+island_x = 1.0
+island_y = 0.3 + 0.82
 box("m5", island_x, island_y - 0.82, island_x + 1.64, island_y + 0.82)
 square("tv1", island_x + 0.82, island_y, 0.21)
-box("tm1", island_x, quarter_y[-1] + quarter_l - 1.0, island_x + 1.64, island_y + 0.82)
 via("v4", island_x + 0.82, island_y)
 RISER_X["INT"] = island_x + 0.82
 extra_riser_ends["INT"] = [island_y]
-via("v4", RISER_X["VSS"], cint_top - 0.3)
-extra_riser_ends["VSS"] = [cint_top - 0.3]
+shield_bottom = island_y + 0.82 + 0.3
 
-y = island_y + 0.82 + 0.5
+y = 0.3
 y = channel("sd_nC", y, ["INT", "VTL", "N"])
 row_nc = Row(y + 0.75, "above")
 y = row_nc.y + 1.0 + 0.75
@@ -244,9 +242,31 @@ y = channel("g_pB", y, ["NSTEER", "CMP", "nsel_b", "gate_nvtl", "nsel", "BUSY", 
 y += 0.3
 vdd_y = y
 rail("VDD", y, "ntap1")
-y += 1.6
+box("nwell", 0.45, nwell_bottom, WIDTH - 0.45, y + 1.31)
+y += 1.0 + 0.5
 
-# replica, mirrored against the comparator's first inverter across the shared edge
+cint_bottom = y
+
+# C_INT, four quarters stacked with one Metal5 plate on VSS
+quarter_l = 57.2
+quarter_y = [cint_bottom + 0.6 + index * (quarter_l + 0.6) for index in range(4)]
+for qy in quarter_y:
+    place("cmim", {"w": "18.6u", "l": f"{quarter_l}u"}, 0.7, qy)
+for lower, upper in zip(quarter_y, quarter_y[1:]):
+    box("tm1", 0.7 + 0.48, lower + quarter_l - 1.0, 0.7 + 18.12, upper + 1.0)
+box("tm1", island_x, island_y - 0.82, island_x + 1.64, quarter_y[0] + 1.0)
+cint_top = quarter_y[-1] + quarter_l + 0.6
+box("m5", 0.0, shield_bottom, WIDTH, cint_top)
+via("v4", RISER_X["VSS"], cint_top - 0.3)
+extra_riser_ends["VSS"] = [cint_top - 0.3]
+
+# replica, mirrored against the comparator's first inverter across the shared
+# edge, with a VDD rail of its own for its well
+y = cint_top + 0.6
+top_vdd_y = y
+rail("VDD", y, "ntap1")
+replica_nwell_bottom = y - 0.31
+y += 1.6
 y = channel("g_pA", y, ["VTLG"])
 row_pa = Row(y + 0.75, "below")
 y = row_pa.y + 1.05 + 0.75
@@ -261,7 +281,7 @@ y += 0.3
 top_rail_y = y
 rail("VSS", y, "ptap1")
 
-# N steering switches next to C_INT
+# N steering switches at the bottom edge
 device(row_nc, "nmos", "0.5u", "0.13u", 11.0, ["INT", "N", "gate_nint"], "g_nC", "sd_nC")
 device(row_nc, "nmos", "0.5u", "0.13u", 13.0, ["N", "VTL", "gate_nvtl"], "g_nC", "sd_nC")
 
@@ -289,7 +309,7 @@ device(row_pa, "pmos", REPLICA_P_W, REPLICA_L, 3.4, ["VDD", "VTL", "VTLG"], "g_p
 
 device(row_na, "nmos", REPLICA_N_W, REPLICA_L, 3.4, ["VSS", "VTL", "VTLG"], "g_nA", "sd_nA")
 
-box("nwell", 0.45, nwell_bottom, WIDTH - 0.45, nwell_top)
+box("nwell", 0.45, replica_nwell_bottom, WIDTH - 0.45, nwell_top)
 
 risers(RISER_X)
 lone_tracks(RISER_X)

@@ -18,9 +18,11 @@ Xcomparator VDD VSS INT vtl az_b strobe_b CMP y1 y1 y2 y2  comparator
 * first synchroniser stage as the comparator's load
 Xsync sync_q sync_qn VSS CMP VDD VDD VSS sg13g2_dfrbp_1
 
-* estimated wire loads: control lines along the core, INT, VTL and N across it
+* estimated wire loads: control lines along the core, INT, VTL and CMP across it
 * The values were set for the 300 um core first planned; the drawn core is
-* 498.5 um tall, and they have not been scaled to it.
+* 498.5 um tall, and they have not been scaled to it. N has none: the toggle
+* abuts the SI cell's top edge and their N risers meet there, so N's whole
+* route is in the two cells' extractions.
 Cw_sample sample_b VSS 15f
 Cw_az     az_b     VSS 15f
 Cw_strobe strobe_b VSS 15f
@@ -29,6 +31,5 @@ Cw_nsteer nsteer_b VSS 15f
 Cw_test   test_b   VSS 10f
 Cw_int    INT      VSS 10f
 Cw_vtl    vtl      VSS 10f
-Cw_n      n        VSS 10f
 Cw_cmp    CMP      VSS 10f
 .ends column

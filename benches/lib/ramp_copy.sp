@@ -31,8 +31,9 @@ Xcas vdd 0 col p int vtl pst vdd test col_cascode
 Cw_int int 0 10f
 Cw_vtl vtl 0 10f
 Icopy n 0 100n
-* N's 10 fF wire, and up to 10 fF for the SI cell's drains and wiring (its
-* extracted wiring on N is about 2 fF)
+* the SI cell's side of N, with margin: its extracted wiring, 6.6 fF with the
+* riser up to the edge where the toggle abuts, and its cascode's and sample
+* switch's drains
 Cn n 0 20f
 Xtog vdd 0 n int vtl nst busy cmp vtl toggle
 Xcmp vdd 0 int vtl az stb cmp y1 y1 y2 y2 comparator
