@@ -224,7 +224,11 @@ the way there:
   with its estimated 10 fF wire before the buffer, and the bench runs
   (commit 48ea88f).
 - The settling at fast_hot_wcs (0.091 %) is the closest to its limit. The
-  row itself is stated at slow_cold only, where it is 0.072 %.
+  row itself is stated at slow_cold only, where it is 0.072 %. With N drawn
+  from the SI cell straight into the abutting toggle (commit 1cb9440),
+  ``signoff sim crossings/crossings.toml si_settle --corner fast_hot_wcs``
+  gives 0.083 % there, and the CI run of that commit 0.062 % at slow_cold.
+  The other benches and crossings were not run again on that commit.
 
 Mismatch
 --------

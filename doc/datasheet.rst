@@ -169,16 +169,17 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from the CI run (``.ci/run``) on a clean clone of
-commit 76ec145, which runs ``signoff run signoff/dualslope.toml``. The
+commit 1cb9440, which runs ``signoff run signoff/dualslope.toml``. The
 corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, MIM and
 resistors wcs) and fast_hot (ff, 1.26 V, 85 C, bcs). *Worst* is the value
 furthest toward the limit over the corners run, at the corner named. The
 source says what was simulated. "Extracted core" means that the SI cell,
 the column cascode with its P pair, the toggle with C_INT and the
 comparator are their netlists extracted from the layout, with the pixel and
-the kit's cells as schematics. The wires between the four blocks are not
-drawn. They are the column netlist's estimates, each a capacitance to VSS
-set for a core shorter than the 498.5 um drawn, and every figure on the
+the kit's cells as schematics. N is drawn whole and extracted with the SI
+cell and the toggle, which abut. The other wires between the four blocks are
+not drawn. They are the column netlist's estimates, each a capacitance to
+VSS set for a core shorter than the 498.5 um drawn, and every figure on the
 extracted core rests on them:
 
 .. list-table::
@@ -190,8 +191,11 @@ extracted core rests on them:
      - 15 fF
    * - TEST after its buffer
      - 10 fF
-   * - INT, VTL, N and CMP
+   * - INT, VTL and CMP
      - 10 fF
+
+BUSY, from the SI cell to the toggle, carries no wire in the column
+netlist, and its pins lie 130 um apart in the drawn core.
 
 "Co-simulated control" means the control's RTL in Icarus through d_cosim,
 with its outputs 1 ns after each clock edge as the product's flip-flops give
@@ -225,13 +229,13 @@ fixed-seed samples at typical.
      - extracted core, co-simulated control
    * - Whole circuit, worst code error, two columns and two rows
      - 3 LSB
-     - 1.35 LSB (0.47 at typical)
+     - 1.34 LSB (0.47 at typical)
      - fast_hot
      - extracted core, co-simulated control
    * - INL over 100 to 200 nA, end-point line
      - 1 LSB
-     - 0.10 LSB (0.091 slow_cold, 0.078 fast_hot)
-     - typical
+     - 0.12 LSB (0.112 typical, 0.107 slow_cold)
+     - fast_hot
      - model
    * - DNL, end-point line
      - none
@@ -250,7 +254,7 @@ fixed-seed samples at typical.
      - model
    * - Share of INT's peak lost as it grows, codes 64 to 250
      - within ±0.12 %
-     - 0.098 % (0.044 to 0.061 elsewhere)
+     - 0.098 % (0.045 to 0.060 elsewhere)
      - fast_hot
      - extracted core, ramp block run
    * - Model against transistor codes at 110, 150 and 190 nA
@@ -260,7 +264,7 @@ fixed-seed samples at typical.
      - model and extracted core
    * - Column-to-column code sigma at 150 nA
      - 0.6 LSB (stretch 0.4)
-     - 0.063 LSB
+     - 0.061 LSB
      - typical
      - extracted core
    * - Sigma of the copied reference
@@ -270,17 +274,17 @@ fixed-seed samples at typical.
      - extracted core
    * - SI copy error after a hand-over
      - within ±0.2 %
-     - -0.137 % (to -0.054)
+     - -0.165 % (to -0.103)
      - slow_cold
      - extracted core
    * - SI settling at the end of the 4 us sample
      - 0.1 %
-     - 0.072 %
+     - 0.062 %
      - slow_cold
-     - extracted core, 10 fF on N (see SI settling and N)
+     - extracted core
    * - SI copy droop over 2 ms
      - within ±0.05 %
-     - -0.0078 %
+     - -0.0088 %
      - fast_hot
      - extracted core
    * - Integrating swing at 200 nA
@@ -295,7 +299,7 @@ fixed-seed samples at typical.
      - extracted core, own logic cells as transistors
    * - Input-referred noise, an estimate from .noise
      - 0.7 LSB rms (stretch)
-     - 0.388 LSB rms
+     - 0.387 LSB rms
      - fast_hot
      - extracted core
    * - Smallest phase margin of the feedback loops
@@ -315,7 +319,7 @@ fixed-seed samples at typical.
      - extracted core
    * - Comparator delay on the 0.39 mV-per-clock ramp, worst of six codes from 0.5 to 250
      - within ±25 ns
-     - 21.9 ns (to -12.7)
+     - 21.9 ns (to -12.6)
      - slow_cold
      - extracted core
    * - CMP high again after AZ opens, before NSTEER rises
@@ -330,12 +334,12 @@ fixed-seed samples at typical.
      - extracted core
    * - Margin of P's current above INT's peak at 200 nA
      - at least 45 mV
-     - 84.9 mV
+     - 85.0 mV
      - slow_cold
      - extracted core
    * - Crossing at 150 nA under PWL control, one sample from a preset gate
      - within ±6 LSB
-     - +3.9 LSB (to -0.4)
+     - +3.8 LSB (to -0.4)
      - slow_cold
      - extracted core
    * - Pixel current change over a 2.5 ms frame
@@ -412,9 +416,9 @@ Plots
 
 .. figure:: plots/core.png
 
-   The drawn core: SI cell at the bottom, the column cascode with its P
-   pair, the toggle with C_INT, and the comparator at the top, 20 um wide
-   and 498.5 um tall.
+   The drawn core: SI cell at the bottom, the toggle with C_INT, the
+   comparator, and the column cascode with its P pair at the top, 20 um
+   wide and 498.5 um tall.
 
 The plots are made by ``make plots REPORT=<run folder>`` (``scripts/plots.py``
 and ``layout/core_plot.py``) from the run folder of that CI run.
@@ -458,20 +462,31 @@ Columns per IREF line
    several lines, each with its own 100 nA reference and parking cell.
 
 SI settling and N
-   The settling figure holds with 10 fF of wire on N and three SI cells on
-   the 0.2 pF IREF line (the cell under test, a neighbour and the parking
-   cell). Its margin is small. It reads 0.072 % at slow_cold against 0.1 %
-   (extracted core, CI run of commit 76ec145), and 0.091 % at the
-   fast_hot_wcs crossing (Corners, crossings and mismatch, commit 4935567,
-   whose toggle still held the P pair). More capacitance on N slows the
-   settling, and enough of it misses the limit. In the core as drawn, N
-   leaves the SI cell 56 um below its top edge and enters the toggle 235 um
-   above its bottom edge, with the 48 um column cascode between them (pin
-   labels and block heights of the layouts drawn at commit 76ec145). N then
-   spans about 340 um of the column, and a track of that length carries more
-   than the 10 fF estimate (an estimate too, since the track is not drawn).
-   The settling figure holds only where N's wire stays within the 10 fF it
-   assumes.
+   N runs from the SI cell's cascode to the toggle's N pair inside the two
+   cells. The toggle abuts the SI cell's top edge and their N risers meet
+   there, so N's wiring is extracted with them (6.6 fF in the SI cell and
+   1.8 fF in the toggle, ``signoff extract`` on commit 1cb9440). The
+   settling figure holds with three SI cells on the 0.2 pF IREF line (the
+   cell under test, a neighbour and the parking cell). It reads 0.062 % at
+   slow_cold against 0.1 % (extracted core, CI run of commit 1cb9440), and
+   0.083 % at the fast_hot_wcs crossing (``signoff sim
+   crossings/crossings.toml si_settle --corner fast_hot_wcs`` on the same
+   commit). A block placed between the SI cell and the toggle would add wire
+   on N. Each fF there costs about 0.0022 % at slow_cold (si_settle with 10
+   and 24.2 fF on N, cells of commit 61ca211).
+
+SI copy error and N
+   The copy bench reads the copy through an ammeter at the SI cell's N pin
+   while INT falls, so N's wiring inside the SI cell draws part of the
+   current there and counts as copy error. In the column N joins INT
+   through the fixed time and the fixed current, so that wiring adds to
+   C_INT in both slopes and drops out of the code, and the bench's figure
+   is pessimistic by that share (an analysis, not simulated apart). With N
+   drawn up to the toggle, the copy error at slow_cold reads -0.165 % (CI
+   run of commit 1cb9440) against -0.137 % before. On the cells of commit
+   61ca211, 4.45 fF added on the SI cell's side of the ammeter moved it
+   from -0.137 % to -0.201 % (``signoff sim signoff/dualslope.toml si_copy
+   --corner slow_cold --samples 0``).
 
 Frame time
    A 128-row frame reads out in 2.48 ms at 40 MHz. The pixel's storage node
@@ -482,8 +497,9 @@ SI droop
    slow_cold and -0.0078 % at fast_hot, against 0.05 % (``si_hold``, SI cell
    extracted; run with ``signoff sim signoff/dualslope.toml si_hold --corner
    typical,slow_cold,fast_hot`` from the working tree just before commit
-   4e4638b, with the SI cell drawn as now; the fast_hot figure is also that
-   of the CI run of commit 76ec145).
+   4e4638b, with the SI cell drawn as at commit 76ec145 and 10 fF on N). In
+   the CI run of commit 1cb9440, with N drawn up to the toggle, it moves by
+   -0.0088 % at fast_hot.
 
 Pixel retention
    The stored level of a pixel at 148 nA droops by 0.0017 mV/ms at
@@ -517,14 +533,14 @@ Bottom of the range
    100 nA then makes the comparator fall before the first synchroniser edge,
    and the code is 0 with the flag; the model's first transition is to
    code 1 at every corner (model bench, core extracted, CI run of commit
-   76ec145). Code 0 always carries the flag, so 100.0 to 100.39 nA also
+   1cb9440). Code 0 always carries the flag, so 100.0 to 100.39 nA also
    reads as underflow. When INT sits within a few mV of V_M at STROBE's
    release, the first stage's swing lifts INT by up to about 0.3 mV, which
    shows as a small positive offset of the lowest codes.
 
 Gain and offset
    The P steering pair sits at the cascode's drain, so little charge leaves
-   INT with P at the end of the fixed time: INT's offset falls by 0.044 to
+   INT with P at the end of the fixed time: INT's offset falls by 0.045 to
    0.098 % of the peak's rise from code 64 to code 250 over the corners
    (ramp block runs of the same CI run), against about 0.4 % when the pair
    sat in the toggle. Taken from code 1.5 instead, the fall is 0.105 to

@@ -87,24 +87,31 @@ does, and SAMPLE moves from one cell to the next on a single clock edge.
 
 The SI cell, the column cascode with its P pair, the toggle with C_INT and
 the comparator are drawn by one KLayout script each (`layout/`), from the
-kit's PCells, in a 20 um column. C_INT's four quarters are stacked under one
-Metal5 plate on VSS, the comparator's first inverter and the VTL replica are
-mirrored against each other across the rail they share, and M1 and C_G sit
-away from the switching nets. The P steering pair sits at the cascode's
-drain, so P is about 3 um of wire, and INT and VTL leave the cascode on
-Metal4 between VSS tracks. In the comparator, AZ's first-stage gates have a
-riser of their own, INT's riser runs between the VSS and VDD risers, and
-supply tracks shield INT's tracks wherever a control line shares their
-channel. `make gds` writes the layouts to `build/gds/`. Each block has its
-own analog configuration (`signoff/si_cell.toml`, `signoff/col_cascode.toml`,
-`signoff/toggle.toml`, `signoff/comparator.toml`) with DRC, LVS and one row
-of its own, and the main configuration simulates all four as extracted.
+kit's PCells, in a 20 um column. From the bottom edge up, the core is the SI
+cell, the toggle, the comparator and the column cascode, mirrored so that
+the column line from the pixel array enters its top edge. The toggle's N
+pair sits below C_INT at the edge that abuts the SI cell, and the SI cell's
+N riser runs up to that edge, so that N is drawn whole inside the two cells
+and extracted with them. INT comes down to the pair on TopMetal1 over a
+Metal5 VSS plate that shields it from the toggle's logic. C_INT's four
+quarters are stacked under one Metal5 plate on VSS, the comparator's first
+inverter and the VTL replica are mirrored against each other across the rail
+they share, and M1 and C_G sit away from the switching nets. The P steering
+pair sits at the cascode's drain, so P is about 3 um of wire, and INT and
+VTL leave the cascode on Metal4 between VSS tracks. In the comparator, AZ's
+first-stage gates have a riser of their own, INT's riser runs between the
+VSS and VDD risers, and supply tracks shield INT's tracks wherever a control
+line shares their channel. `make gds` writes the layouts to `build/gds/`.
+Each block has its own analog configuration (`signoff/si_cell.toml`,
+`signoff/col_cascode.toml`, `signoff/toggle.toml`,
+`signoff/comparator.toml`) with DRC, LVS and one row of its own, and the
+main configuration simulates all four as extracted.
 
 | Block | Width (um) | Height (um) | MIM (um2) | Analog configuration |
 |---|---|---|---|---|
-| si_cell | 20.0 | 134.4 | 435 | DRC clean, LVS match, si_settling 0.072 % at slow_cold |
-| col_cascode with the P pair | 18.9 | 48.0 | 0 | DRC clean, LVS match, P switch margin 84.9 mV at slow_cold |
-| toggle with C_INT | 20.0 | 271.0 | 4,256 | DRC clean, LVS match, steering injection 0.15 LSB at slow_cold |
+| si_cell | 20.0 | 134.4 | 435 | DRC clean, LVS match, si_settling 0.062 % at slow_cold |
+| col_cascode with the P pair | 18.9 | 48.0 | 0 | DRC clean, LVS match, P switch margin 85.0 mV at slow_cold |
+| toggle with C_INT | 20.0 | 271.0 | 4,256 | DRC clean, LVS match, steering injection 0.18 LSB at slow_cold |
 | comparator | 19.1 | 45.2 | 49 | DRC clean, LVS match, delay 21.9 ns at slow_cold |
 
 The column pitch is 20 um and the drawn core is 498.5 um tall, more than the
@@ -113,7 +120,7 @@ under a plate. The figures are from the CI run named under Results (the
 `width_um` rows and the recorded heights of each block's configuration; the
 core's height is the sum of the four blocks' heights).
 
-![The drawn core: SI cell at the bottom, then the column cascode, the toggle with C_INT, and the comparator at the top](doc/plots/core.png)
+![The drawn core: SI cell at the bottom, then the toggle with C_INT, the comparator, and the column cascode at the top](doc/plots/core.png)
 
 The picture is made by `layout/core_plot.py`, which `make plots` runs.
 
@@ -172,7 +179,7 @@ sg13g2_stdcell, with the slow and fast Liberty corners and a 5 % derate at
 each, at 40 MHz. It runs with 8 columns, because every column is the same
 code register on the shared counter and 16 columns took 7 minutes on 2
 cores, so the fanout of the shared nets at 103 columns is not timed. In the
-CI run of commit 76ec145 named under Results, the routed block had 767
+CI run of commit 1cb9440 named under Results, the routed block had 767
 standard cells (155 sequential, 70 clock buffers and 166 buffers from
 repair) and 4,479 fillers, with 14,864 um2 of cells on a 30,714 um2 core
 (48 %). The worst setup slack was 4.58 ns at the slow corner, set by the
@@ -185,72 +192,71 @@ is two-state, so the reset test on unknown outputs rests on Icarus.
 ## Results
 
 The table below is the one that `signoff run signoff/dualslope.toml` wrote
-in the CI run (`.ci/run`) on a clean clone of commit 76ec145, with an empty
+in the CI run (`.ci/run`) on a clean clone of commit 1cb9440, with an empty
 HOME and a copy of the shared documents beside it. *Where* names the corner
 of the worst value, and the mismatch rows are the sigma of 30 fixed-seed
 samples at typical. In every transistor row the SI cell, the column cascode
 with its P pair, the toggle with C_INT and the comparator are their netlists
 extracted from the layout, joined by the column netlist's wire estimates
 (listed in the datasheet under "Electrical characteristics"), and the pixel
-and the kit's cells are schematics. signoff calls such a mixed run "on the
-schematic", so the last column says which it is. The SI settling row rests
-on two loads that a chip can exceed: 10 fF of wire on N, whose ends lie
-about 340 um apart in the drawn core, and a 0.2 pF IREF line that carries
-three SI cells, where an array adds about 0.9 fF a column (datasheet, "SI
-settling and N" and "Columns per IREF line"). The co-simulated rows (codes,
-whole circuit, agreement) run the control at the product's 1 ns output
-delay. The INL, falling-step and first-transition rows come from the model
-with its figures from block runs on that same core. The logic rows are RTL
-in Icarus and Verilator (with the column model's own bench), and the flow
-rows the routed control. The one row that is missed, pixel retention, stands
-in `signoff/pending` after three attempts. The four planted faults were
-caught: the unrouted BUSY in the column at every corner (the PWL column's
-crossing 136 LSB above ideal, read as above the range), the missing
-synchroniser preset (20 failures, 10 in each simulator), the missing via
-under Y1 in the comparator's LVS, and a comparator whose first inverter is
-sized at the switches' minimum widths (the model's INL 1.24 to 1.86 LSB over
-the corners). The goals that hold the three code rows within 1.5 LSB at
-every corner passed.
+and the kit's cells are schematics. N has no estimate, because its whole
+route lies inside the SI cell and the toggle, which abut. signoff calls such a mixed
+run "on the schematic", so the last column says which it is. The SI settling
+row rests on a 0.2 pF IREF line that carries three SI cells, where an array
+adds about 0.9 fF a column (datasheet, "Columns per IREF line"). The
+co-simulated rows (codes, whole circuit, agreement) run the control at the
+product's 1 ns output delay. The INL, falling-step and first-transition rows
+come from the model with its figures from block runs on that same core. The
+logic rows are RTL in Icarus and Verilator (with the column model's own
+bench), and the flow rows the routed control. The one row that is missed,
+pixel retention, stands in `signoff/pending` after three attempts. The four
+planted faults were caught: the unrouted BUSY in the column at every corner
+(the PWL column's crossing 136 LSB above ideal, read as above the range),
+the missing synchroniser preset (20 failures, 10 in each simulator), the
+missing via under Y1 in the comparator's LVS, and a comparator whose first
+inverter is sized at the switches' minimum widths (the model's INL 1.17 to
+1.74 LSB over the corners). The goals that hold the three code rows within
+1.5 LSB at every corner passed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | Code error at 110 nA | at least -3, at most 3 | -0.6 | LSB | typical | -0.6 | 0.4 | met on the schematic | core extracted |
 | Code error at 150 nA | at least -3, at most 3 | 1 | LSB | slow_cold | 0 | 1 | met on the schematic | core extracted |
 | Code error at 190 nA | at least -3, at most 3 | 0.6 | LSB | slow_cold | -0.4 | 0.6 | met on the schematic | core extracted |
-| Integrating swing at 200 nA | at most 120 | 109.43 | mV | fast_hot | 89.848 | 109.43 | met on the schematic | core extracted |
-| Sigma of copied-reference error | at most 0.15 | 0.0072116 | % | typical, sigma of 30 samples | 0.0072116 | 0.0072116 | met on the schematic | core extracted |
-| Column-to-column code sigma at 150 nA | at most 0.6 | 0.062561 | LSB | typical, sigma of 30 samples | 0.062561 | 0.062561 | met on the schematic | core extracted |
-| Column-to-column code sigma at 150 nA (stretch) | at most 0.4 | 0.062561 | LSB | typical, sigma of 30 samples | 0.062561 | 0.062561 | met on the schematic (stretch) | core extracted |
-| SI cell settling error at the end of the 4 us sample phase | at most 0.1 | 0.072071 | % | slow_cold | 0.072071 | 0.072071 | met on the schematic | core extracted |
-| INL over the full ramp (model) | at most 1 | 0.1018 | LSB | typical | 0.07828 | 0.1018 | met | model, block runs on the core extracted |
+| Integrating swing at 200 nA | at most 120 | 109.41 | mV | fast_hot | 89.821 | 109.41 | met on the schematic | core extracted |
+| Sigma of copied-reference error | at most 0.15 | 0.0072276 | % | typical, sigma of 30 samples | 0.0072276 | 0.0072276 | met on the schematic | core extracted |
+| Column-to-column code sigma at 150 nA | at most 0.6 | 0.061386 | LSB | typical, sigma of 30 samples | 0.061386 | 0.061386 | met on the schematic | core extracted |
+| Column-to-column code sigma at 150 nA (stretch) | at most 0.4 | 0.061386 | LSB | typical, sigma of 30 samples | 0.061386 | 0.061386 | met on the schematic (stretch) | core extracted |
+| SI cell settling error at the end of the 4 us sample phase | at most 0.1 | 0.062368 | % | slow_cold | 0.062368 | 0.062368 | met on the schematic | core extracted |
+| INL over the full ramp (model) | at most 1 | 0.1213 | LSB | fast_hot | 0.1071 | 0.1213 | met | model, block runs on the core extracted |
 | Code steps that fall as the pixel current rises, over the full ramp (model) | at most 0 | 0 |  | typical | 0 | 0 | met | model, block runs on the core extracted |
-| Column power | at most 25 | 22.531 | uW | typical | 22.531 | 22.531 | met on the schematic | core extracted |
+| Column power | at most 25 | 22.532 | uW | typical | 22.532 | 22.532 | met on the schematic | core extracted |
 | Model against transistor codes | at most 1 | 1 | LSB | typical | 1 | 1 | met on the schematic | model and core extracted |
-| Input-referred column noise, estimated from .noise | at most 0.7 | 0.38777 | LSB | fast_hot | 0.33873 | 0.38777 | met on the schematic (stretch) | core extracted |
-| Whole circuit, worst code error against the measured pixel current | at most 3 | 0.46963 | LSB | typical | 0.46963 | 0.46963 | met on the schematic | core extracted |
-| Whole circuit, worst code error against the measured pixel current | at most 3 | 1.3503 | LSB | fast_hot | 0.46963 | 1.3503 | met on the schematic | core extracted |
-| Smallest phase margin of the feedback loops | at least 60 | 78.196 | deg | typical | 78.196 | 86.186 | met on the schematic | core extracted |
+| Input-referred column noise, estimated from .noise | at most 0.7 | 0.38737 | LSB | fast_hot | 0.33836 | 0.38737 | met on the schematic (stretch) | core extracted |
+| Whole circuit, worst code error against the measured pixel current | at most 3 | 0.46682 | LSB | typical | 0.46682 | 0.46682 | met on the schematic | core extracted |
+| Whole circuit, worst code error against the measured pixel current | at most 3 | 1.3436 | LSB | fast_hot | 0.46682 | 1.3436 | met on the schematic | core extracted |
+| Smallest phase margin of the feedback loops | at least 60 | 78.195 | deg | typical | 78.195 | 86.184 | met on the schematic | core extracted |
 | Bias start-up after the supply ramp | at most 20 | 1.71 | us | slow_cold | 1.43 | 1.71 | met on the schematic | core extracted |
 | Self-checking bench failures | at most 0 | 0 |  | typical | 0 | 0 | met | RTL (model in Icarus) |
 | Unknown outputs after reset | at most 0 | 0 |  | typical | 0 | 0 | met | RTL |
 | Routing and DRC violations of the control | at most 0 | 0 |  | typical | 0 | 0 | met | routed gates |
 | Worst setup slack of the control | at least 0 | 4.5833 | ns | typical | 4.5833 | 4.5833 | met | routed gates |
 | Worst hold slack of the control | at least 0 | 0.0908 | ns | typical | 0.0908 | 0.0908 | met | routed gates |
-| SI copy error after a hand-over, delivered into the toggle | at least -0.2, at most 0.2 | -0.13746 | % | slow_cold | -0.13746 | -0.05385 | met on the schematic | core extracted |
-| SI copy droop over a 2 ms hold | at least -0.05, at most 0.05 | -0.0077923 | % | fast_hot | -0.0077923 | -0.0077923 | met on the schematic | core extracted |
+| SI copy error after a hand-over, delivered into the toggle | at least -0.2, at most 0.2 | -0.1648 | % | slow_cold | -0.1648 | -0.10266 | met on the schematic | core extracted |
+| SI copy droop over a 2 ms hold | at least -0.05, at most 0.05 | -0.0087914 | % | fast_hot | -0.0087914 | -0.0087914 | met on the schematic | core extracted |
 | Pixel current change over a 2.5 ms frame readout, within one LSB | at least -0.39, at most 0.39 | 0.6795 | nA | fast_hot | 0.6795 | 0.6795 | missed on the schematic | schematic |
 | Row select drop at 200 nA | at most 50 | 38.185 | mV | slow_cold | 17.468 | 38.185 | met on the schematic | schematic |
 | Leakage of 127 deselected rows into the column line | at most 0.3 | 0.19121 | nA | fast_hot | 4.9125e-05 | 0.19121 | met on the schematic | schematic |
 | Output resistance of the column double cascode | at least 10 | 13.067 | GOhm | fast_hot | 13.067 | 149.61 | met on the schematic | cascode extracted, pixel schematic |
 | Pixel current change over the 120 mV swing of P | at most 0.05 | 0.0046426 | % | fast_hot | 0.00040603 | 0.0046426 | met on the schematic | cascode extracted, pixel schematic |
-| Margin from INT's peak at 200 nA up to the level where P's current into INT has fallen by 0.05 %, 3 sigma of the switch's threshold | at least 45 | 84.943 | mV | slow_cold | 84.943 | 303.25 | met on the schematic | core extracted |
+| Margin from INT's peak at 200 nA up to the level where P's current into INT has fallen by 0.05 %, 3 sigma of the switch's threshold | at least 45 | 85.025 | mV | slow_cold | 85.025 | 303.37 | met on the schematic | core extracted |
 | Comparator trip point V_M, for the headroom of P and N | at least 420, at most 550 | 471.52 | mV | slow_cold | 471.52 | 487.57 | met on the schematic | core extracted |
-| Comparator delay on the 0.39 mV-per-clock ramp | at least -25, at most 25 | 21.892 | ns | slow_cold | -12.737 | 21.892 | met on the schematic | core extracted |
+| Comparator delay on the 0.39 mV-per-clock ramp | at least -25, at most 25 | 21.949 | ns | slow_cold | -12.578 | 21.949 | met on the schematic | core extracted |
 | First code transition of the model over the full ramp, from code 0 with the flag to code 1 | at least 1, at most 1 | 1 |  | typical | 1 | 1 | met | model, block runs on the core extracted |
-| Share of INT's peak lost as the peak grows, ramp copies at ideal codes 64 and 250 (charge leaving with P) | at least -0.12, at most 0.12 | 0.0982 | % | fast_hot | 0.04412 | 0.0982 | met | core extracted (ramp block run) |
-| Crossing at 150 nA with the logic's timing as PWL and one sample from a preset gate, against the ideal 128 clocks | at least -6, at most 6 | 3.936 | LSB | slow_cold | -0.3664 | 3.936 | met on the schematic | core extracted |
-| Time by which CMP is high again after AZ opens, before NSTEER rises, worst of six ramp copies | at least 0 | 25.693 | ns | fast_hot | 25.693 | 25.856 | met on the schematic | core extracted |
-| Current that INT loses with the first stage held low, a quarter of an LSB | at most 100 | 46.5 | pA | fast_hot | 1.2974 | 46.5 | met on the schematic | core extracted |
+| Share of INT's peak lost as the peak grows, ramp copies at ideal codes 64 and 250 (charge leaving with P) | at least -0.12, at most 0.12 | 0.098 | % | fast_hot | 0.04477 | 0.098 | met | core extracted (ramp block run) |
+| Crossing at 150 nA with the logic's timing as PWL and one sample from a preset gate, against the ideal 128 clocks | at least -6, at most 6 | 3.8212 | LSB | slow_cold | -0.3576 | 3.8212 | met on the schematic | core extracted |
+| Time by which CMP is high again after AZ opens, before NSTEER rises, worst of six ramp copies | at least 0 | 25.696 | ns | fast_hot | 25.696 | 25.863 | met on the schematic | core extracted |
+| Current that INT loses with the first stage held low, a quarter of an LSB | at most 100 | 46.493 | pA | fast_hot | 1.2833 | 46.493 | met on the schematic | core extracted |
 
 The whole-circuit bench of that run (`top`, typical) converted these pixel
 currents, measured on each column line over its fixed time:
@@ -263,26 +269,23 @@ currents, measured on each column line over its fixed time:
 | 1 | 1 | 149.6 | 127 | +0.09 |
 
 The code errors at 110, 150 and 190 nA lie between -0.6 and +1 LSB at every
-corner, and the model's INL is at most 0.10 LSB. The agreement row reads
-1 LSB, at its limit: at 110 nA the transistors give 25 and the model 26.
+corner, and the model's INL is at most 0.12 LSB. The agreement row reads
+1 LSB, at its limit: the transistors give 25, 128 and 230 at 110, 150 and
+190 nA, and the model 26, 128 and 231.
 
-The whole CI run took 23.4 minutes on 8 cores, of which sign-off took 21.8.
-Its simulations, DRC, LVS, the model and the flow used 113 core-minutes of
-CPU (6,721 s user and 54 s system), and the whole run, with the build and
-the tests, 115. On a 2-core machine that comes to about an hour, an estimate
-from these figures that was not run, inside CI's 120-minute limit. An
-earlier CI run of the same circuits (commit f1623ed, whose ramp bench then
-stopped at typical and which still checked the unrouted BUSY on the
-co-simulated codes) used 152 core-minutes for its sign-off, so the CPU time
-varies widely from run to run on this machine. The CI run of commit 2730580,
-which changed documents alone, printed the same figures and took longer: 34.0
-minutes on 8 cores, 31.3 of them in sign-off, with 167 core-minutes of CPU in
-sign-off (9,954 s user and 90 s system) and 170 in the whole run. That is
-over CI's 30 minutes and 150 core-minutes, and it stands in
-`signoff/pending`. On 2 cores it comes to about 85 minutes, an estimate from
-these figures that was not run. By the file times of that run's folders,
-which are not CPU counters, the whole-circuit bench took about 3,750 s,
-si_copy's 33 mismatch runs about 2,480 s and the code bench about 2,170 s.
+The whole CI run took 23.5 minutes on 8 cores, of which sign-off took 22.2.
+Its simulations, DRC, LVS, the model and the flow used 108 core-minutes of
+CPU (6,407 s user and 54 s system), and the whole run, with the build and
+the tests, 109. On a 2-core machine that comes to about an hour, an estimate
+from these figures that was not run, inside CI's 120-minute limit. The CPU
+time varies widely from run to run on this machine. The CI run of commit
+2730580, whose circuits and figures were those of commit 76ec145, took 34.0
+minutes on 8 cores and 167 core-minutes of CPU in sign-off, over CI's 30
+minutes and 150 core-minutes, while the run of 76ec145 itself took 23.4
+minutes and 113 core-minutes. By the file times of the 2730580 run's
+folders, which are not CPU counters, the whole-circuit bench took about
+3,750 s, si_copy's 33 mismatch runs about 2,480 s and the code bench about
+2,170 s.
 
 ## Notes for arrays
 
