@@ -426,3 +426,10 @@ otherwise.
      - breaks
      - The datasheet states each load.
      - ``si_settle`` and ``top``, at the stated loads only
+   * - 40
+     - N crossed C_INT, 340 um; so estimated, the settling missed 0.1 % at
+       slow_cold.
+     - breaks
+     - The toggle's N pair sits at the edge abutting the SI cell; N lies
+       inside both cells' extractions.
+     - ``si_settle`` (row ``si_settling``)

@@ -93,8 +93,11 @@ The SI benches had no wire on N
    it, a size that had read 0.067 % settling read 0.0996 %. With the load on
    the cell's side of the copy ammeter, si_copy read -0.25 to -0.30 % for
    every size, because N follows INT and its wire's charging current was
-   counted as copy; in the column that wire is part of C_INT. The benches now
-   carry the wire on the toggle's side, and the cell was re-sized with it.
+   counted as copy; in the column that wire is part of C_INT. The benches
+   then carried the wire on the toggle's side, and the cell was re-sized
+   with it. Since N is drawn whole (see "N ran across C_INT"), its riser
+   inside the SI cell is on the cell's side and counts in the copy figure
+   again, about -0.05 % at slow_cold.
 
 A half-size gate-switch dummy overcorrects
    With a 0.4 um switch, a 0.2 um dummy gave -0.208 % of copy error at
@@ -223,6 +226,30 @@ Moving AZ's riser was not enough
    upper gate channel, AZ still reached INT with 0.106 fF, because its track
    there ran over INT's. A VDD shield track brought it to 0.015 fF, and a VDD
    riser carried down beside INT's keeps Y1 from gaining 0.04 fF to INT.
+
+N ran across C_INT
+   The core put the SI cell at its bottom and the toggle's N pair above
+   C_INT, so N's pins were 339.8 um apart, while every SI bench and the
+   column netlist carried 10 fF on N, set for a 300 um core. One
+   minimum-width Metal3 track of that length is 24.2 fF by the kit's
+   maximum-corner Magic coefficients, and with it si_settle read 0.103 % at
+   slow_cold against 0.1 % (cells of commit 61ca211). The toggle's N pair,
+   its gates and its local gate now sit below C_INT at the edge that abuts
+   the SI cell, whose N riser runs on to that edge. N is drawn whole inside
+   the two cells' extractions (6.6 and 1.8 fF), and the settling reads
+   0.062 % at slow_cold (CI run of commit 1cb9440).
+
+INT's riser through the toggle's logic
+   The first cut of that floorplan brought INT down from C_INT to the pair
+   on a Metal4 riser across the logic rows' tracks. As extracted it put
+   0.26 fF from NSTEER and 0.19 fF from BUSY on INT, and the steering
+   injection at typical rose from 0.094 to 0.254 LSB, over its 0.25 LSB.
+   INT now comes down on TopMetal1 over a Metal5 VSS plate that shields it
+   from the logic, to an island in the corner, and the injection reads
+   0.131 LSB. Most of the rise that remains comes from VTL, whose riser now
+   runs the length of C_INT under its plate (43 fF in the toggle against
+   7 fF). The old toggle with 36 fF added on VTL gave 0.128 LSB. All by
+   ``signoff sim signoff/toggle.toml steer --corner typical``.
 
 Column and benches
 ------------------
@@ -466,9 +493,11 @@ CI over its budget again, with documents alone changed
    23.4. The cause was not found. Nothing else of this project ran during
    it, and the CPU time of the same runs varies widely on this machine. By
    the file times of the run folders the whole-circuit bench, si_copy's 33
-   mismatch runs and the code bench took the most. No fix is made yet. The
-   budget stands open in the pending list, and a shorter copy bench for the
-   mismatch samples is the planned fix.
+   mismatch runs and the code bench took the most. No fix is made yet, and
+   a shorter copy bench for the mismatch samples is the planned one. The CI
+   run of commit 1cb9440 used 108 core-minutes in sign-off and 23.5 minutes
+   in all, within the budget, so the budget no longer stands in the pending
+   list.
 
 colmatch read a column that never converted
    colmatch took CMP's last fall over the whole run, so a CMP that fell
