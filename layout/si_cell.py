@@ -327,7 +327,7 @@ def stack_to_m4(x, y):
 
 
 # floorplan: delay and logic at the bottom, M1 and C_G at the top, away from
-# them; the top edge abuts the toggle
+# them, and the toggle abutting the top edge
 RISER_X = {
     "VSS": 0.9, "VDD": 1.4, "sample_b": 9.8, "gate_b": 10.3, "gate": 10.8, "SAMPLE": 12.0,
     "ca": 12.5, "d5": 14.0, "N": 4.0, "delayed": 15.2, "tap": 16.0, "BUSY": 16.6,

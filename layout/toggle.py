@@ -207,10 +207,9 @@ RISER_X = {
 extra_riser_ends["N"] = [0.145]
 
 # INT comes down from C_INT's top plate on TopMetal1, over a Metal5 VSS plate
-# that shields it from the logic below, to a Metal5 island in the corner left
-# of N's riser and track. A Metal4 riser through the logic rows put 0.26 fF
-# from NSTEER and 0.19 fF from BUSY on INT as extracted, and an island over N's
-# track 0.15 fF from N.
+# that shields it from the logic below, to a Metal5 island in the corner. A
+# Metal4 riser through the logic rows put 0.26 fF from NSTEER and 0.19 fF from
+# BUSY on INT as extracted.
 island_x = 1.0
 island_y = 0.3 + 0.82
 box("m5", island_x, island_y - 0.82, island_x + 1.64, island_y + 0.82)
@@ -263,7 +262,6 @@ extra_riser_ends["VSS"] = [cint_top - 0.3]
 # replica, mirrored against the comparator's first inverter across the shared
 # edge, with a VDD rail of its own for its well
 y = cint_top + 0.6
-top_vdd_y = y
 rail("VDD", y, "ntap1")
 replica_nwell_bottom = y - 0.31
 y += 1.6
