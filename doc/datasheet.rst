@@ -180,22 +180,58 @@ the kit's cells as schematics. N is drawn whole and extracted with the SI
 cell and the toggle, which abut. The other wires between the four blocks are
 not drawn. They are the column netlist's estimates, each a capacitance to
 VSS set for a core shorter than the 498.5 um drawn, and every figure on the
-extracted core rests on them:
+extracted core rests on them. Several fall short of their routes in the
+drawn core. The route below is the pin-to-pin length in the floorplan, with
+the control entering at the bottom edge from its buffers and CMP running
+down to the synchroniser there. The track figure takes one isolated
+minimum-width (0.2 um) Metal4 track of that length at the kit's
+maximum-corner Magic coefficients (9.736 aF/um2 area and 31.977 aF/um
+fringe per edge, 65.9 aF/um), which is a lower bound for a real route:
 
 .. list-table::
    :header-rows: 1
 
    * - Net
      - Estimated wire
-   * - SAMPLE, AZ, STROBE, PSTEER and NSTEER, each after its buffer
+     - Route in the drawn core
+     - Isolated track
+   * - SAMPLE after its buffer
      - 15 fF
+     - 5 um
+     - 0.3 fF
+   * - NSTEER after its buffer
+     - 15 fF
+     - 141 um
+     - 9.3 fF
+   * - AZ and STROBE, each after its buffer
+     - 15 fF
+     - 410 um
+     - 27 fF
+   * - PSTEER after its buffer
+     - 15 fF
+     - 457 um
+     - 30 fF
    * - TEST after its buffer
      - 10 fF
-   * - INT, VTL and CMP
+     - 457 um
+     - 30 fF
+   * - INT and VTL, from the toggle's top to the comparator and cascode
      - 10 fF
+     - about 60 um
+     - 4 fF
+   * - CMP, from the comparator to the toggle and the synchroniser
+     - 10 fF
+     - 441 um
+     - 29 fF
+   * - BUSY, from the SI cell to the toggle
+     - none
+     - 130 um
+     - 8.6 fF
 
-BUSY, from the SI cell to the toggle, carries no wire in the column
-netlist, and its pins lie 130 um apart in the drawn core.
+So AZ, STROBE, PSTEER, TEST and CMP carry between a third and a little over
+half of even an isolated track, and BUSY carries nothing. The figures have not been run with
+the route values. The pin positions are those of the layouts of commit
+1cb9440.
 
 "Co-simulated control" means the control's RTL in Icarus through d_cosim,
 with its outputs 1 ns after each clock edge as the product's flip-flops give
@@ -447,19 +483,21 @@ Reset level
 
 Columns per IREF line
    Every SI cell must be sampled again within 2 ms, and one cell is sampled
-   per row of 19.4 us, so one IREF line serves at most 103 columns
-   (1.998 ms). The line's 0.2 pF counts its track and the IREF load of
-   every column and of the parking cell. Each SI cell puts 0.55 fF of
-   wiring on IREF (Magic's extraction by ``signoff extract
-   signoff/si_cell.toml si_cell``, SI cell as drawn in commit 76ec145), and
-   its sample switch's source adds about 0.35 fF (an estimate from the
-   kit's zero-bias junction and overlap parameters for the drawn source of
-   0.204 um2 and 1.88 um). That makes about 0.9 fF a column. A line
-   therefore serves the fewer of 103 columns and as many as fit in 0.2 pF
-   with its track, and 103 columns with their parking cell leave about
-   0.1 pF for the track. With 103 columns on a track that is 0.2 pF by
-   itself, the SI settling misses 0.1 % at slow_cold. A wider array uses
-   several lines, each with its own 100 nA reference and parking cell.
+   per row of 19.4 us, so one IREF line serves at most 103 columns (1.998
+   ms). The line's 0.2 pF counts its track and the IREF load of every column
+   and of the parking cell. Each SI cell puts 0.55 fF of wiring on IREF
+   (Magic's extraction by ``signoff extract signoff/si_cell.toml si_cell``,
+   SI cell as drawn in commits 76ec145 and 1cb9440), and its sample switch's
+   source adds about 0.35 fF (an estimate from the kit's zero-bias junction
+   and overlap parameters for the drawn source of 0.204 um2 and 1.88 um).
+   That makes about 0.9 fF a column. A line therefore serves the fewer of
+   103 columns and as many as fit in 0.2 pF with its track, and 103 columns
+   with their parking cell leave about 0.1 pF for the track. With 103
+   columns on a track that is 0.2 pF by itself (0.29 pF in all), the SI
+   settling at slow_cold comes to 0.097 %, with almost no margin left
+   (si_settle with a 0.29 pF line, cells of commit 1cb9440, run outside CI).
+   A wider array uses several lines, each with its own 100 nA reference and
+   parking cell.
 
 SI settling and N
    N runs from the SI cell's cascode to the toggle's N pair inside the two

@@ -200,23 +200,26 @@ with its P pair, the toggle with C_INT and the comparator are their netlists
 extracted from the layout, joined by the column netlist's wire estimates
 (listed in the datasheet under "Electrical characteristics"), and the pixel
 and the kit's cells are schematics. N has no estimate, because its whole
-route lies inside the SI cell and the toggle, which abut. signoff calls such a mixed
-run "on the schematic", so the last column says which it is. The SI settling
-row rests on a 0.2 pF IREF line that carries three SI cells, where an array
-adds about 0.9 fF a column (datasheet, "Columns per IREF line"). The
-co-simulated rows (codes, whole circuit, agreement) run the control at the
-product's 1 ns output delay. The INL, falling-step and first-transition rows
-come from the model with its figures from block runs on that same core. The
-logic rows are RTL in Icarus and Verilator (with the column model's own
-bench), and the flow rows the routed control. The one row that is missed,
-pixel retention, stands in `signoff/pending` after three attempts. The four
-planted faults were caught: the unrouted BUSY in the column at every corner
-(the PWL column's crossing 136 LSB above ideal, read as above the range),
-the missing synchroniser preset (20 failures, 10 in each simulator), the
-missing via under Y1 in the comparator's LVS, and a comparator whose first
-inverter is sized at the switches' minimum widths (the model's INL 1.17 to
-1.74 LSB over the corners). The goals that hold the three code rows within
-1.5 LSB at every corner passed.
+route lies inside the SI cell and the toggle, which abut. The estimates on
+AZ, STROBE, PSTEER, TEST and CMP fall short of their routes in the drawn
+core, and BUSY carries none, so the figures that rest on them are not yet
+what a drawn column would give (the datasheet lists each route). signoff
+calls such a mixed run "on the schematic", so the last column says which it
+is. The SI settling row rests on a 0.2 pF IREF line that carries three SI
+cells, where an array adds about 0.9 fF a column (datasheet, "Columns per
+IREF line"). The co-simulated rows (codes, whole circuit, agreement) run the
+control at the product's 1 ns output delay. The INL, falling-step and
+first-transition rows come from the model with its figures from block runs
+on that same core. The logic rows are RTL in Icarus and Verilator (with the
+column model's own bench), and the flow rows the routed control. The one row
+that is missed, pixel retention, stands in `signoff/pending` after three
+attempts. The four planted faults were caught: the unrouted BUSY in the
+column at every corner (the PWL column's crossing 136 LSB above ideal, read
+as above the range), the missing synchroniser preset (20 failures, 10 in
+each simulator), the missing via under Y1 in the comparator's LVS, and a
+comparator whose first inverter is sized at the switches' minimum widths
+(the model's INL 1.17 to 1.74 LSB over the corners). The goals that hold the
+three code rows within 1.5 LSB at every corner passed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
